@@ -13,7 +13,7 @@ build/installed: pyproject.toml
 
 netlist: build/netlist/comparator.spice
 
-build/netlist/comparator.spice: build/installed $(SPEC) $(wildcard sugtrim/*.py)
+build/netlist/comparator.spice: build/installed $(SPEC) $(wildcard sugtrim/*.py sugtrim/fit/*.py sugtrim/netlist/*.py)
 	$(PYTHON) -m sugtrim design $(SPEC)
 
 layout: build/gds/comparator.gds build/gds/comparator_trim.gds

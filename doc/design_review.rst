@@ -101,7 +101,7 @@ The second review read the plan and the specification only, and simulated nothin
      - A steered trim cell moves the current difference by two units a code, so a half-unit cell that is only switched on shifts the threshold by a quarter step and the search leaves up to 0.75 step.
      - blocks residual offset
      - The calibration-only cell is one whole unit, switched on at the side that centres the search error. The Icarus and transistor-level cases sweep the offset across one step.
-     - Fixed. The case holds in the behavioural search of ``sugtrim/equations.py``: ``tests/test_equations.py`` finds a worst residual of 0.75 step with a half-unit cell and 0.5 step with a one-unit cell, over 4,001 offsets. The calibration cell of ``comparator_trim`` is one unit, and ``tests/test_trim.py`` checks at tt that it moves the threshold by minus half a step within 10 %, and that the step agrees with 2 I_unit / gm_in within 15 %. The transistor-level search comes with step 7. Pending: ``quantizer:spec:residual_offset*``.
+     - Fixed. The case holds in a behavioural model of the search: ``tests/test_equations.py`` finds a worst residual of 0.75 step with a half-unit cell and 0.5 step with a one-unit cell, over 4,001 offsets. The calibration cell of ``comparator_trim`` is one unit, and ``tests/test_trim.py`` checks at tt that it moves the threshold by minus half a step within 10 %, and that the step agrees with 2 I_unit / gm_in within 15 %. The transistor-level search comes with step 7. Pending: ``quantizer:spec:residual_offset*``.
    * - R2-3
      - When tracking starts after a low sample, the bootstrapped gate reaches input plus VDD while the bottom plates are still at VREFN, about 3.0 V gate to drain on a 1.8 V device.
      - device stress

@@ -69,4 +69,8 @@ Noise bench
 Conversion with the SAR logic
 -----------------------------
 
+The SAR logic (``rtl/sar_logic.v``) steps through eight phases of one clock cycle each. ``track`` rises at the falling edge of ``clk`` in phase 7 and falls at the falling edge in phase 1, half a cycle before the first decision (the MSB) in phase 2. Decision k is captured at the rising edge of ``valid`` in phase k + 1, while the comparator's equalizer is on, and group 5 - k moves at once. When ``valid`` does not rise, the falling edge of ``clk`` captures the SR latch instead.
+
+When ``outp`` is high, group g of the positive side goes to vrefn (``dac_p`` low) and group g of the negative side to vrefp (``dac_n`` high), which lowers the top-plate difference by 2^g LSB.
+
 ``make cosim`` runs ``rtl/sar_logic.v`` in Icarus Verilog through ngspice's d_cosim against ``build/netlist/quantizer.spice`` at tt, with the trim at code 16. A run of ``benches/cosim/run.py`` on the sources of commit e907259 converted -0.9 V, -0.1 V, +0.3 V and +1.1 V to codes 8, 29, 40 and 61, which are their ideal codes, in 891 s of ngspice. It is too slow for CI, which builds the netlist but does not run this bench. The run covers tt only, without mismatch.

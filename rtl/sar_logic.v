@@ -16,17 +16,6 @@ module sar_logic (
     output reg        code_valid
 );
 
-    // Phases 0 to 7 take one clk cycle each. Track rises at the falling edge in phase 7 and
-    // falls at the falling edge in phase 1, half a cycle before decision 1 (the MSB) in
-    // phase 2. Decision k is captured at the rising edge of valid in phase k + 1, while the
-    // comparator's equalizer is on, and group 5 - k moves at once. Without valid, the falling
-    // edge of clk captures the SR latch. After a valid that edge captures the same decision
-    // again, so nothing moves. Phase and run must settle within about 1 ns of the rising
-    // edge of clk, before valid rises.
-    //
-    // Sense: outp high sends group g of the positive side to vrefn (dac_p low) and of the
-    // negative side to vrefp (dac_n high), which lowers the top-plate difference by 2^g LSB.
-
     reg  [7:0] phase;
     reg        run;
     reg  [4:0] moved;
@@ -56,6 +45,9 @@ module sar_logic (
         track <= rst | ~run | phase[7] | phase[0];
 
     // capture decisions and move the DAC
+    // Phase and run must settle within about 1 ns of the rising edge of clk, before valid
+    // rises, because valid clocks this block. After a valid, the falling edge of clk
+    // captures the same decision again, so nothing moves.
     always @(posedge capture) begin
         if (~run | phase[0]) begin
             decisions <= 6'd0;

@@ -1,10 +1,12 @@
 """Build steps behind the command line"""
 
 import json
-import os
 from pathlib import Path
 
-from sugtrim import netlist, size, spec
+from sugtrim import kit, size, spec, switch_sizes
+from sugtrim.equations import SizingError
+from sugtrim.netlist import elements, quantizer
+from sugtrim.netlist.comparator import comparator
 
 QUANTIZER_SIZES = Path("build/quantizer/sizes.json")
 
@@ -25,8 +27,6 @@ def stale_reason(sizes_path, spec_path):
         return f"{path} was sized from another specification"
     if not recorded_fit.is_file() or size.digest(recorded_fit) != inputs.get("fit_sha256"):
         return f"the fit file {recorded_fit} has changed since {path} was written"
-    if recorded_fit.resolve() == size.FIXTURE.resolve() and size.DEFAULT_FIT.is_file():
-        return f"{path} was sized from the test fixture and {size.DEFAULT_FIT} now exists"
     return None
 
 
@@ -36,14 +36,9 @@ def quantizer_sizes(spec_path, sizes_path=QUANTIZER_SIZES, jobs=None, log=print)
     if reason is None:
         return json.loads(Path(sizes_path).read_text())
     log(f"netlist: {reason}, sizing first")
-
-    # The fixture keeps a fresh checkout building before `sugtrim fit` has run. The
-    # report's first line names it, and the sizes are made again once a fit exists.
-    fit = size.DEFAULT_FIT
-    if not fit.is_file():
-        fit = Path(os.path.relpath(size.FIXTURE))
-        log(f"netlist: {size.DEFAULT_FIT} is missing, so the sizes come from the test fixture {fit}")
-    data, _ = size.run(spec_path, fit, Path(sizes_path).parent, jobs or size.default_jobs(), log=log)
+    if not size.DEFAULT_FIT.is_file():
+        raise SizingError(f"{size.DEFAULT_FIT} is missing: run `sugtrim fit` or `sugtrim design` first")
+    data, _ = size.run(spec_path, size.DEFAULT_FIT, Path(sizes_path).parent, jobs or size.default_jobs(), log=log)
     return data
 
 
@@ -54,27 +49,26 @@ def netlist_step(spec_path, out_dir="build/netlist", sizes_path=QUANTIZER_SIZES)
     out = Path(out_dir)
     out.mkdir(parents=True, exist_ok=True)
     (out / "sizes.json").write_text(json.dumps(data, indent=2) + "\n")
-    cell = netlist.comparator(data["comparator"])
-    netlist.write_spice(cell, out / "comparator.spice", generator=f"sugtrim netlist {spec_path}")
-    print(f"wrote {out / 'sizes.json'} and {out / 'comparator.spice'} ({len(cell.devices)} devices)")
+    cell = comparator(data["comparator"])
+    elements.write_spice(cell, out / "comparator.spice", generator=f"sugtrim netlist {spec_path}")
+    print(f"wrote {out / 'sizes.json'} and {out / 'comparator.spice'} ({len(cell.elements)} devices)")
     quantizer_netlists(design, data, out, f"sugtrim netlist {spec_path}")
     return cell
 
 
 def quantizer_netlists(design, data, out, generator):
     """Writes quantizer.spice (every subcircuit of the quantizer) and comparator_trim.spice (that cell alone)."""
-    from sugtrim import cells
-
-    library = cells.library(data, size.mim_parameters(design, "tt"))
+    support = switch_sizes.support_sizes(data, kit.mim_parameters(design, "tt"))
+    library = quantizer.library(data, support)
     by_name = {cell.name: cell for cell in library}
-    cells.write_library(library, out / "quantizer.spice", "quantizer", generator)
-    foreign = cells.foreign_elements((out / "quantizer.spice").read_text())
+    elements.write_library(library, out / "quantizer.spice", "quantizer", generator)
+    foreign = elements.foreign_elements((out / "quantizer.spice").read_text())
     if foreign:
-        raise size.SizingError(f"{out / 'quantizer.spice'} holds an element that is not a kit device: {foreign[0]}")
-    netlist.write_spice(by_name["comparator_trim"], out / "comparator_trim.spice", generator=generator)
-    mos, caps = cells.flat_count(library, "quantizer")
+        raise SizingError(f"{out / 'quantizer.spice'} holds an element that is not a kit device: {foreign[0]}")
+    elements.write_spice(by_name["comparator_trim"], out / "comparator_trim.spice", generator=generator)
+    mos, caps = elements.flat_count(library, "quantizer")
     print(f"wrote {out / 'quantizer.spice'} ({mos} MOSFETs and {caps} MiM capacitors flat) "
-          f"and {out / 'comparator_trim.spice'} ({len(by_name['comparator_trim'].devices)} devices)")
+          f"and {out / 'comparator_trim.spice'} ({len(by_name['comparator_trim'].elements)} devices)")
     return library
 
 
@@ -89,24 +83,29 @@ def fitted_keys(fit_path):
         return {(item["kind"], round(item["finger_w_um"], 4), round(item["l_um"], 4), int(item["nf"]))
                 for item in data["geometries"]}
     except (OSError, ValueError, KeyError, TypeError) as error:
-        raise size.SizingError(f"{fit_path}: no MOS structures readable ({error!r})") from None
+        raise SizingError(f"{fit_path}: no MOS structures readable ({error!r})") from None
 
 
 def design_step(spec_path, jobs=None, rounds=3, log=print):
     """Fits and sizes until the fit holds every geometry of the sized comparator, then writes the netlist."""
-    from sugtrim import fit
+    from sugtrim.fit import measure
 
     design = spec.load(spec_path)
+
+    # fit the standard structures alone when there is no fit to size from yet
+    if not size.DEFAULT_FIT.is_file():
+        log(f"design: {size.DEFAULT_FIT} is missing, fitting the standard structures first")
+        measure.run_fit(design, None, jobs=jobs)
     netlist_step(spec_path)
     for round_number in range(1, rounds + 1):
-        fit.run_fit(design, "build/netlist/sizes.json", jobs=jobs)
+        measure.run_fit(design, "build/netlist/sizes.json", jobs=jobs)
         _, found = size.run(spec_path, size.DEFAULT_FIT, QUANTIZER_SIZES.parent, jobs or size.default_jobs(),
                             command=f"sugtrim size {spec_path} --fit {size.DEFAULT_FIT}", log=log)
         netlist_step(spec_path)
-        wanted = {geometry.key for geometry in fit.comparator_geometries("build/netlist/sizes.json")}
+        wanted = {geometry.key for geometry in measure.comparator_geometries("build/netlist/sizes.json")}
         missing = wanted - fitted_keys(size.DEFAULT_FIT)
         if not missing:
             log(f"design: the fit holds every comparator geometry after {round_number} round(s)")
             return found
         log(f"design: round {round_number} left {len(missing)} geometries out of the fit, fitting again")
-    raise size.SizingError(f"the comparator's geometries still move after {rounds} rounds of fitting and sizing")
+    raise SizingError(f"the comparator's geometries still move after {rounds} rounds of fitting and sizing")

@@ -97,12 +97,12 @@ def netlist(args):
          argument("--out", default="build/fit", help="output folder"),
          argument("-j", "--jobs", type=int, default=None, help="ngspice workers, default min(4, cpus)"))
 def fit(args):
-    from sugtrim import fit as mismatch
+    from sugtrim.fit import FitError, measure
     command = f"sugtrim fit {args.file} --pairs {args.pairs} --seed {args.seed}"
     try:
-        result = mismatch.run_fit(spec.load(args.file), args.sizes, args.out, args.pairs, args.seed,
-                                  args.jobs, generator=command)
-    except mismatch.FitError as error:
+        result = measure.run_fit(spec.load(args.file), args.sizes, args.out, args.pairs, args.seed,
+                                 args.jobs, generator=command)
+    except FitError as error:
         print(f"sugtrim fit: {error}", file=sys.stderr)
         return 1
     if not result["kit_check"]["agrees"]:
@@ -117,15 +117,16 @@ def fit(args):
          argument("--out", default="build/gds", help="output folder"))
 def layout(args):
     from sugtrim import build
-    from sugtrim import netlist as netlists
-    from sugtrim.layout import comparator
+    from sugtrim.layout import comparator as drawing
+    from sugtrim.netlist.comparator import comparator
+    from sugtrim.netlist.trim import trimmed_comparator
     sizes = build.load_sizes(args.sizes)
     if args.cell == "comparator_trim":
-        cell = netlists.trimmed_comparator(sizes["comparator"], sizes["trim"])
+        cell = trimmed_comparator(sizes["comparator"], sizes["trim"])
     else:
-        cell = netlists.comparator(sizes["comparator"])
-    path = comparator.write(cell, f"{args.out}/{args.cell}.gds")
-    print(f"wrote {path} ({len(cell.devices)} devices)")
+        cell = comparator(sizes["comparator"])
+    path = drawing.write(cell, f"{args.out}/{args.cell}.gds")
+    print(f"wrote {path} ({len(cell.elements)} devices)")
     return 0
 
 

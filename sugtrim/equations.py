@@ -110,14 +110,6 @@ def round_up(value, step):
     return round(math.ceil(value / step - 1e-9) * step, 9)
 
 
-def matching(kind, w, l, table):
-    """A_VT (mV um) of a device at this finger geometry, from the nearest geometry of its kind in table."""
-    fits = [(key, value) for key, value in table.items() if key[0] == kind]
-    _require(fits, f"matching: no coefficient for {kind}")
-    key, value = min(fits, key=lambda item: abs(math.log(item[0][1] * item[0][2] / (w * l))) + abs(math.log(item[0][2] / l)))
-    return value
-
-
 def steered_threshold_shift(units, step_units=2.0):
     """Threshold shift, in trim steps, of a cell of this many units.
 
@@ -126,22 +118,6 @@ def steered_threshold_shift(units, step_units=2.0):
     """
     _require(units >= 0 and step_units > 0, "steered_threshold_shift: bad input")
     return units / step_units
-
-
-def trim_search_residual(offset, step, shift, bits=5):
-    """Offset left (same unit as offset) after a sign-only successive-approximation trim search.
-
-    The trim adds (code - (2**bits - 1) / 2) * step. During the search a
-    calibration-only cell adds -shift * step, and it is off afterwards.
-    """
-    _require(step > 0 and bits > 0, "trim_search_residual: step and bits must be positive")
-    code = 0
-    middle = (2 ** bits - 1) / 2
-    for bit in reversed(range(bits)):
-        trial = code | (1 << bit)
-        if offset + (trial - middle) * step - shift * step < 0:
-            code = trial
-    return offset + (code - middle) * step
 
 
 # capacitor DAC
@@ -430,12 +406,6 @@ def tracking_hd3(voltages, resistances, c_unit, frequency, amplitude, vcm, point
     output = 2 * amplitude * numpy.sin(theta) - (positive - negative)
     spectrum = numpy.abs(numpy.fft.rfft(output))
     return 20 * math.log10(max(spectrum[3], 1e-300) / spectrum[1])
-
-
-def hd3_quadratic(r0, curvature, c_unit, frequency, amplitude):
-    """Third harmonic (dBc) for R = r0 (1 + curvature (v - vcm)^2), to first order: r0 C w curvature A^2 / 4."""
-    _require(r0 > 0 and curvature > 0 and c_unit > 0 and frequency > 0 and amplitude > 0, "hd3_quadratic: inputs must be positive")
-    return 20 * math.log10(r0 * c_unit * 2 * math.pi * frequency * curvature * amplitude ** 2 / 4)
 
 
 # supply current and area

@@ -7,7 +7,8 @@ from pathlib import Path
 import numpy as np
 import pytest
 
-from sugtrim import build, cells, size, spec, spice
+from sugtrim import build, kit, size, spec, spice, switch_sizes
+from sugtrim.netlist import elements, quantizer
 
 ROOT = Path(__file__).resolve().parent.parent
 CASES = Path(__file__).resolve().parent / "cases"
@@ -34,13 +35,13 @@ def load_check():
 
 @pytest.fixture(scope="module")
 def library():
-    return cells.library(SIZES, size.mim_parameters(QUANTIZER, "tt"))
+    return quantizer.library(SIZES, switch_sizes.support_sizes(SIZES, kit.mim_parameters(QUANTIZER, "tt")))
 
 
 @pytest.fixture(scope="module")
 def library_file(library, tmp_path_factory):
     path = tmp_path_factory.mktemp("cells") / "quantizer.spice"
-    cells.write_library(library, path, "quantizer", "tests/test_cells.py")
+    elements.write_library(library, path, "quantizer", "tests/test_cells.py")
     return path
 
 
@@ -138,21 +139,21 @@ def test_cdac_has_every_unit_as_its_own_instance(library):
     cdac = next(cell for cell in library if cell.name == "cdac")
     assert cdac.ports == ["top", "b4", "b3", "b2", "b1", "b0", "bt"]
     counts = {}
-    for element in cdac.devices:
-        assert isinstance(element, cells.Capacitor) and element.top == "top"
+    for element in cdac.elements:
+        assert isinstance(element, elements.Capacitor) and element.top == "top"
         counts[element.bottom] = counts.get(element.bottom, 0) + 1
     assert counts == {"b4": 16, "b3": 8, "b2": 4, "b1": 2, "b0": 1, "bt": 1}
     text = cdac.spice()
-    assert text.count(cells.MIM) == 32 and "mult" not in text and " m=" not in text
+    assert text.count(elements.MIM) == 32 and "mult" not in text and " m=" not in text
     assert all(line.split()[1] == "top" for line in text.splitlines() if line.startswith("XC"))
 
 
 def test_only_kit_devices(library_file):
     text = library_file.read_text()
-    assert cells.foreign_elements(text) == []
+    assert elements.foreign_elements(text) == []
     for extra in ("C1 top 0 1p", "R1 a b 1k", "E1 a 0 b 0 1", "XCX top b0 sky130_fd_pr__cap_mim_m3_1 w=2 l=2 mult=2",
                   "XU1 a b nokit_cell"):
-        assert cells.foreign_elements(text + extra + "\n") == [extra]
+        assert elements.foreign_elements(text + extra + "\n") == [extra]
 
 
 def test_quantizer_ports(library):
@@ -169,13 +170,13 @@ def test_switches_scale_with_units(library):
     for units in (1, 2, 4, 8, 16):
         cell = next(cell for cell in library if cell.name == f"switch{units}")
         for device, role in (("MSI", "input"), ("MSVN", "vcm_n"), ("MSVP", "vcm_p"), ("MSP", "vrefp"), ("MSN", "vrefn")):
-            assert cell.device(device).w == pytest.approx(switches[role]["w"] * units, abs=0.05 * units)
+            assert cell.element(device).w == pytest.approx(switches[role]["w"] * units, abs=0.05 * units)
 
 
 def test_arrays_sample_the_opposite_input(library):
     # bottom-plate sampling inverts the sample, so the array on the comparator's vinp samples vinn
     top = next(cell for cell in library if cell.name == "quantizer")
-    by_name = {element.name: element for element in top.devices}
+    by_name = {element.name: element for element in top.elements}
     assert by_name["SWP4"].pins[0] == "vinn" and by_name["SWP4"].pins[1] == "bp4"
     assert by_name["SWN4"].pins[0] == "vinp" and by_name["SWN4"].pins[1] == "bn4"
     assert by_name["CMP"].pins[:2] == ["topp", "topn"]
@@ -259,7 +260,7 @@ GROUP_NODES = ["in", "plate", "xsw.g", "xsw.bt", "xsw.bb", "xsw.bx", "xsw.gm", "
 def group(request, library_file, tmp_path_factory):
     units = request.param
     unit = SIZES["dac"]["unit"]
-    lines = "\n".join(f"XC{index} top plate {cells.MIM} w={unit['w']} l={unit['l']}" for index in range(units))
+    lines = "\n".join(f"XC{index} top plate {elements.MIM} w={unit['w']} l={unit['l']}" for index in range(units))
     deck = GROUP_DECK.format(units=units, header=spice.corner_header(QUANTIZER, "tt", 27).rstrip(), library=library_file,
                              units_lines=lines, vectors=" ".join(f"v({node})" for node in GROUP_NODES))
     folder = tmp_path_factory.mktemp(f"group{units}")

@@ -77,19 +77,6 @@ def test_latch_noise_hand():
     assert eq.latch_noise_rms(15e-15, 27.0) == pytest.approx(7.433e-4, rel=2e-3)
 
 
-def test_matching_picks_nearest_geometry_either_order():
-    table_a = {("nfet", 10.0, 1.0): 4.0, ("nfet", 1.0, 0.15): 10.0}
-    table_b = {("nfet", 1.0, 0.15): 10.0, ("nfet", 10.0, 1.0): 4.0}
-    for table in (table_a, table_b):
-        assert eq.matching("nfet", 9.5, 1.0, table) == 4.0
-        assert eq.matching("nfet", 1.0, 0.15, table) == 10.0
-
-
-def test_matching_unknown_kind():
-    with pytest.raises(eq.SizingError):
-        eq.matching("nokind", 1.0, 1.0, {("nfet", 10.0, 1.0): 4.0})
-
-
 @pytest.mark.parametrize("call", [
     lambda: eq.pelgrom_sigma(0, 1, 1),
     lambda: eq.pelgrom_sigma(4.0, -1, 1),
@@ -106,9 +93,20 @@ def test_bad_inputs_fail(call):
         call()
 
 
+# reference model: offset left by a sign-only trim search, a cell of shift steps on while it runs
+def trim_search_residual(offset, step, shift, bits=5):
+    code = 0
+    middle = (2 ** bits - 1) / 2
+    for bit in reversed(range(bits)):
+        trial = code | (1 << bit)
+        if offset + (trial - middle) * step - shift * step < 0:
+            code = trial
+    return offset + (code - middle) * step
+
+
 def worst_residual(shift):
     offsets = [-14.9 + 29.8 * index / 4000 for index in range(4001)]
-    return max(abs(eq.trim_search_residual(offset, 1.0, shift)) for offset in offsets)
+    return max(abs(trim_search_residual(offset, 1.0, shift)) for offset in offsets)
 
 
 def test_trim_search_truncates_without_rounding_cell():
@@ -127,8 +125,8 @@ def test_one_unit_cell_rounds_to_half_step():
 
 def test_trim_search_sense():
     # a positive offset needs codes below mid-scale
-    assert eq.trim_search_residual(5.2, 1.0, 0.5) == pytest.approx(5.2 + (10 - 15.5), abs=1e-9)
-    assert eq.trim_search_residual(-5.2, 1.0, 0.5) == pytest.approx(-5.2 + (21 - 15.5), abs=1e-9)
+    assert trim_search_residual(5.2, 1.0, 0.5) == pytest.approx(5.2 + (10 - 15.5), abs=1e-9)
+    assert trim_search_residual(-5.2, 1.0, 0.5) == pytest.approx(-5.2 + (21 - 15.5), abs=1e-9)
 
 
 # capacitor DAC
@@ -330,11 +328,16 @@ def test_preamp_settling_just_past():
 LEVELS = [0.3 + 0.1 * index for index in range(13)]
 
 
+# reference model: third harmonic (dBc) of R = r0 (1 + curvature (v - vcm)^2) to first order
+def hd3_quadratic(r0, curvature, c_unit, frequency, amplitude):
+    return 20 * math.log10(r0 * c_unit * 2 * math.pi * frequency * curvature * amplitude ** 2 / 4)
+
+
 def test_tracking_hd3_against_quadratic_hand():
     # 3 kohm x 20 fF x 2 pi x 2.5 MHz x 0.5 x 0.36 / 4 = 4.241e-5
     resistances = [3e3 * (1 + 0.5 * (level - 0.9) ** 2) for level in LEVELS]
     numeric = eq.tracking_hd3(LEVELS, resistances, 20e-15, 2.5e6, 0.6, 0.9)
-    assert eq.hd3_quadratic(3e3, 0.5, 20e-15, 2.5e6, 0.6) == pytest.approx(-87.45, abs=0.02)
+    assert hd3_quadratic(3e3, 0.5, 20e-15, 2.5e6, 0.6) == pytest.approx(-87.45, abs=0.02)
     assert numeric == pytest.approx(-87.45, abs=0.1)
 
 
@@ -344,7 +347,7 @@ def test_tracking_hd3_cancels_a_linear_resistance():
 
 
 def test_tracking_hd3_just_past():
-    limit = eq.hd3_quadratic(3e3, 0.5, 20e-15, 2.5e6, 0.6)
+    limit = hd3_quadratic(3e3, 0.5, 20e-15, 2.5e6, 0.6)
     below = [3e3 * 0.95 * (1 + 0.5 * (level - 0.9) ** 2) for level in LEVELS]
     above = [3e3 * 1.05 * (1 + 0.5 * (level - 0.9) ** 2) for level in LEVELS]
     assert eq.tracking_hd3(LEVELS, below, 20e-15, 2.5e6, 0.6, 0.9) < limit < eq.tracking_hd3(LEVELS, above, 20e-15, 2.5e6, 0.6, 0.9)

@@ -7,8 +7,9 @@ from pathlib import Path
 
 import pytest
 
-from sugtrim import cli, fit, spec, spice
-from sugtrim.fit import FitError
+from sugtrim import cli, spec, spice
+from sugtrim.fit import FitError, coefficients, form, measure
+from sugtrim.kit import MODELS, Kit
 
 ROOT = Path(__file__).resolve().parent.parent
 CASES = Path(__file__).resolve().parent / "cases"
@@ -29,7 +30,7 @@ def result():
 
 @pytest.fixture(scope="module")
 def kit():
-    return fit.Kit(spice.corner_header(QUANTIZER, "tt", 27, mismatch=True))
+    return Kit(spice.corner_header(QUANTIZER, "tt", 27, mismatch=True))
 
 
 def committed_points(result, kind):
@@ -56,9 +57,9 @@ def write_changed(tmp_path, data, change):
 
 @pytest.mark.parametrize("known", KNOWN)
 def test_form_recovers_known_coefficients(result, known):
-    points = [(w, l, fit.form_a_vt(known, w, l), 200) for w, l, _, _ in committed_points(result, "nfet")]
+    points = [(w, l, form.form_a_vt(known, w, l), 200) for w, l, _, _ in committed_points(result, "nfet")]
     print(f"fitting {len(points)} synthetic geometries")
-    fitted = fit.fit_form("nfet", points)
+    fitted = form.fit_form("nfet", points)
     for name, value in known.items():
         assert fitted["coefficients"][name] == pytest.approx(value, rel=1e-5, abs=1e-7), name
     assert fitted["chi_square"] < 1e-9
@@ -68,17 +69,17 @@ def test_form_matches_the_kit_form(result, kit):
     # nfet_01v8: sqrt(2) * 3.356 mV um * 0.992 * 0.965 * 0.999, then 0.064/0.992, 0.245/0.965, 0.056/0.999
     points = [(w, l, kit.mos_pair_sigma_mv("nfet", w, l) * math.sqrt(w * l), 200)
               for w, l, _, _ in committed_points(result, "nfet")]
-    coefficients = fit.fit_form("nfet", points)["coefficients"]
-    assert coefficients["a0"] == pytest.approx(math.sqrt(2) * 3.356 * 0.992 * 0.965 * 0.999, rel=1e-6)
-    assert coefficients["p"] == pytest.approx(0.064 / 0.992, rel=1e-5)
-    assert coefficients["q"] == pytest.approx(0.245 / 0.965, rel=1e-5)
-    assert coefficients["r"] == pytest.approx(0.056 / 0.999, rel=1e-5)
+    fitted = form.fit_form("nfet", points)["coefficients"]
+    assert fitted["a0"] == pytest.approx(math.sqrt(2) * 3.356 * 0.992 * 0.965 * 0.999, rel=1e-6)
+    assert fitted["p"] == pytest.approx(0.064 / 0.992, rel=1e-5)
+    assert fitted["q"] == pytest.approx(0.245 / 0.965, rel=1e-5)
+    assert fitted["r"] == pytest.approx(0.056 / 0.999, rel=1e-5)
 
 
 def test_form_needs_more_geometries_than_coefficients():
     points = [(w, 1.0, 5.0, 200) for w in (1.0, 2.0, 4.0, 8.0)]
     with pytest.raises(FitError, match="4 geometries for 4 coefficients"):
-        fit.fit_form("nfet", points)
+        form.fit_form("nfet", points)
 
 
 @pytest.mark.parametrize("pairs, fails", [(199, True), (200, False)])
@@ -87,20 +88,20 @@ def test_form_minimum_pairs(result, pairs, fails):
     points[0] = points[0][:3] + (pairs,)
     if fails:
         with pytest.raises(FitError, match="199 pairs, at least 200 needed"):
-            fit.fit_form("pfet", points)
+            form.fit_form("pfet", points)
     else:
-        fit.fit_form("pfet", points)
+        form.fit_form("pfet", points)
 
 
 def test_form_unknown_kind(result):
     with pytest.raises(FitError, match="no form for kind 'zfet'"):
-        fit.fit_form("zfet", committed_points(result, "nfet"))
+        form.fit_form("zfet", committed_points(result, "nfet"))
 
 
 @pytest.mark.parametrize("w, l", [(0.41, 1.0), (1.0, 0.14), (0.0, 1.0), (1.0, -1.0), (math.nan, 1.0)])
 def test_form_below_smallest_device(w, l):
     with pytest.raises(FitError, match="below the kit's smallest device"):
-        fit.form_a_vt(KNOWN[0], w, l)
+        form.form_a_vt(KNOWN[0], w, l)
 
 
 # committed fit result
@@ -116,21 +117,21 @@ def test_geometry_factor_between_short_and_long(result):
     assert abs(best / short - 1) > 0.25 and abs(best / long - 1) > 0.25
 
     # the form reproduces both within 3 standard errors
-    matching = fit.load(RESULT)
+    matching = coefficients.load(RESULT)
     for row in (committed_row(result, "nfet", 1.0, 0.15), committed_row(result, "nfet", 8.0, 1.0)):
         predicted = matching.a_vt("nfet", row["w_total_um"], row["l_um"])
-        assert predicted / row["a_vt_mv_um"] - 1 == pytest.approx(0, abs=3 * fit.relative_uncertainty(row["pairs"]))
+        assert predicted / row["a_vt_mv_um"] - 1 == pytest.approx(0, abs=3 * form.relative_uncertainty(row["pairs"]))
 
 
 def test_single_coefficient_misses_committed(result):
-    value, miss = fit.single_coefficient(committed_points(result, "nfet"))
+    value, miss = form.single_coefficient(committed_points(result, "nfet"))
     print(f"one coefficient {value:.2f} mV um, worst miss {miss:+.1f} %")
     assert abs(miss) > 25
 
 
 @pytest.mark.parametrize("misses, expected", [([0.1, -0.3], -0.3), ([-0.3, 0.1], -0.3), ([0.3, -0.1], 0.3), ([-0.1, 0.3], 0.3)])
 def test_worst_miss_either_order(misses, expected):
-    assert fit.worst(misses) == expected
+    assert form.worst(misses) == expected
 
 
 def test_kit_check_committed(result, kit):
@@ -138,14 +139,14 @@ def test_kit_check_committed(result, kit):
     recomputed = kit.mos_pair_sigma_mv(check["kind"], check["finger_w_um"] * check["nf"], check["l_um"], check["nf"])
     print(f"Monte Carlo {check['sigma_mv']:.3f} mV against kit {recomputed:.3f} mV")
     assert recomputed == pytest.approx(check["kit_sigma_mv"], rel=1e-9)
-    assert check["sigma_mv"] / recomputed - 1 == pytest.approx(0, abs=3 * fit.relative_uncertainty(check["pairs"]))
+    assert check["sigma_mv"] / recomputed - 1 == pytest.approx(0, abs=3 * form.relative_uncertainty(check["pairs"]))
     assert check["agrees"] is True
 
 
 @pytest.mark.parametrize("ratio, agrees", [(1.1499, True), (1.1501, False), (0.8501, True), (0.8499, False)])
 def test_kit_check_limit(ratio, agrees):
     # 201 pairs: 3 / sqrt(2 * 200) = 0.15
-    check = fit.kit_check(fit.Geometry(*fit.CHECK), ratio * 10.0, 201, 10.0)
+    check = form.kit_check(measure.Geometry(*measure.CHECK), ratio * 10.0, 201, 10.0)
     assert check["tolerance"] == pytest.approx(0.15)
     assert check["agrees"] is agrees
 
@@ -156,7 +157,7 @@ def test_k_c_by_hand():
     # sigma_pair / sqrt(2) * sqrt(A): 0.22 / 1.41421 * 3 = 0.466690, 0.11 / 1.41421 * 6 = 0.466690,
     # 0.056 / 1.41421 * 12 = 0.475176; weights 200, 400, 200 give 0.468811
     areas = [(9.0, 0.22, 201), (36.0, 0.11, 401), (144.0, 0.056, 201)]
-    assert fit.fit_k_c(areas) == pytest.approx(0.468811, rel=1e-5)
+    assert form.fit_k_c(areas) == pytest.approx(0.468811, rel=1e-5)
 
 
 @pytest.mark.parametrize("areas, message", [
@@ -166,7 +167,7 @@ def test_k_c_by_hand():
 ])
 def test_k_c_rejects(areas, message):
     with pytest.raises(FitError, match=message):
-        fit.fit_k_c(areas)
+        form.fit_k_c(areas)
 
 
 # samples and decks
@@ -175,25 +176,26 @@ def test_pair_sigma_from_log():
     # differences -0.702751, 0.8785153, 0.1886073, -1.24385 mV: mean -0.2198696 mV,
     # squared deviations 0.233175, 1.206449, 0.166853, 1.048536, so sigma sqrt(2.655013 / 3) = 0.940747 mV
     figures = spice.parse_figures((CASES / "fit_pairs.txt").read_text())
-    values = fit.printed_values(figures, "difference", 4, "fit_pairs.txt")
-    assert fit.sample_sigma(values) * 1e3 == pytest.approx(0.940747, rel=1e-5)
+    values = measure.printed_values(figures, "difference", 4, "fit_pairs.txt")
+    assert form.sample_sigma(values) * 1e3 == pytest.approx(0.940747, rel=1e-5)
 
 
 def test_missing_pair_fails():
     figures = spice.parse_figures((CASES / "fit_pairs.txt").read_text())
     with pytest.raises(FitError, match="1 of 5 difference values not printed"):
-        fit.printed_values(figures, "difference", 5, "fit_pairs.txt")
+        measure.printed_values(figures, "difference", 5, "fit_pairs.txt")
 
 
-@pytest.mark.parametrize("measure, structure", [(fit.measure_mos, fit.Geometry("nfet", 8.0, 1.0, 1)), (fit.measure_mim, 3.0)])
-def test_measure_minimum_pairs(tmp_path, measure, structure):
+@pytest.mark.parametrize("measure_pairs, structure",
+                         [(measure.measure_mos, measure.Geometry("nfet", 8.0, 1.0, 1)), (measure.measure_mim, 3.0)])
+def test_measure_minimum_pairs(tmp_path, measure_pairs, structure):
     with pytest.raises(FitError, match="199 pairs, at least 200 needed"):
-        measure("", structure, 199, 1, tmp_path)
+        measure_pairs("", structure, 199, 1, tmp_path)
     assert not any(tmp_path.iterdir())
 
 
 def test_mim_deck_separate_instances():
-    deck = fit.mim_deck("* models", 3.0, 200, 11)
+    deck = measure.mim_deck("* models", 3.0, 200, 11)
     instances = [line.split()[0] for line in deck.splitlines() if line.startswith("XC")]
     assert len(instances) == len(set(instances)) == 400
     assert "mult" not in deck.lower() and " m=" not in deck.lower()
@@ -201,28 +203,28 @@ def test_mim_deck_separate_instances():
 
 
 def test_mos_deck_seeded():
-    deck = fit.mos_deck("* models", fit.Geometry("pfet", 2.0, 0.5, 2), 200, 12)
+    deck = measure.mos_deck("* models", measure.Geometry("pfet", 2.0, 0.5, 2), 200, 12)
     assert deck.splitlines()[1] == ".option seed=12"
     assert deck.count("sky130_fd_pr__pfet_01v8 w=4 l=0.5 nf=2") == 400
 
 
 def test_deck_seeds_differ():
-    seeds = {fit.deck_seed(7, geometry.label) for geometry in fit.all_geometries([])}
-    assert len(seeds) == len(fit.OTHERS)
-    assert fit.deck_seed(7, "nfet_8x1_nf1") == fit.deck_seed(7, "nfet_8x1_nf1") != fit.deck_seed(8, "nfet_8x1_nf1")
+    seeds = {measure.deck_seed(7, geometry.label) for geometry in measure.all_geometries([])}
+    assert len(seeds) == len(measure.OTHERS)
+    assert measure.deck_seed(7, "nfet_8x1_nf1") == measure.deck_seed(7, "nfet_8x1_nf1") != measure.deck_seed(8, "nfet_8x1_nf1")
 
 
 # geometries
 
 def test_geometries_from_sizes():
-    comparator = fit.comparator_geometries(CASES / "fit_sizes.json")
+    comparator = measure.comparator_geometries(CASES / "fit_sizes.json")
     keys = {geometry.key: geometry for geometry in comparator}
     assert keys[("nfet", 11.0, 1.0, 2)].devices == ("MIP", "MIN")
     assert keys[("pfet", 6.5, 2.0, 2)].devices == ("MDP", "MDN")
     assert len(keys) == len(comparator)
 
-    every = fit.all_geometries(comparator)
-    for kind in fit.MODELS:
+    every = measure.all_geometries(comparator)
+    for kind in MODELS:
         others = [geometry for geometry in every if geometry.kind == kind and geometry.key not in keys]
         print(f"{kind}: {sum(geometry.kind == kind for geometry in comparator)} comparator geometries, {len(others)} others")
         assert len(others) >= 4
@@ -231,12 +233,12 @@ def test_geometries_from_sizes():
 
 def test_missing_sizes(tmp_path):
     with pytest.raises(FitError, match="run `sugtrim netlist` first"):
-        fit.comparator_geometries(tmp_path / "sizes.json")
+        measure.comparator_geometries(tmp_path / "sizes.json")
 
 
 def test_garbled_sizes():
     with pytest.raises(FitError, match="unusable sizes"):
-        fit.comparator_geometries(CASES / "fit_garbled.json")
+        measure.comparator_geometries(CASES / "fit_garbled.json")
 
 
 def test_cli_fails_without_sizes(tmp_path, capsys):
@@ -252,7 +254,7 @@ def test_cli_fails_without_sizes(tmp_path, capsys):
 def small_kit():
     header = "\n".join([".param mismatch_factor=1", ".param MC_MM_SWITCH=1", ".param MC_PR_SWITCH=0",
                         ".param corner_factor=1", ".param process_mc_factor=1", f".include {CASES / 'fit_models.spice'}"])
-    return fit.Kit(header)
+    return Kit(header)
 
 
 def test_kit_reader_slope(small_kit):
@@ -286,28 +288,28 @@ def test_kit_mim_matching(kit):
 # the result file
 
 def test_load_committed(result):
-    matching = fit.load(RESULT)
+    matching = coefficients.load(RESULT)
     row = committed_row(result, "nfet", 8.0, 1.0)
     assert matching.a_vt("nfet", 8.0, 1.0) == pytest.approx(row["form_a_vt_mv_um"], rel=1e-12)
     assert matching.k_c() == pytest.approx(result["mim"]["k_c_pct_um"])
     assert 0.35 < matching.k_c() < 0.6
-    for kind in fit.MODELS:
+    for kind in MODELS:
         assert result["forms"][kind]["coefficients"]["a0"] > 0
 
 
 def test_load_missing(tmp_path):
     with pytest.raises(FitError, match="no fit result, run `sugtrim fit` first"):
-        fit.load(tmp_path / "mismatch.json")
+        coefficients.load(tmp_path / "mismatch.json")
 
 
 def test_load_garbled():
     with pytest.raises(FitError, match="garbled fit result"):
-        fit.load(CASES / "fit_garbled.json")
+        coefficients.load(CASES / "fit_garbled.json")
 
 
 def test_load_missing_kind():
     with pytest.raises(FitError, match="no fitted form for kind 'zfet'"):
-        fit.load(RESULT).a_vt("zfet", 8.0, 1.0)
+        coefficients.load(RESULT).a_vt("zfet", 8.0, 1.0)
 
 
 def drop_pfet(data):
@@ -336,11 +338,11 @@ def set_path(keys, value):
 ])
 def test_load_rejects(tmp_path, result, change, message):
     with pytest.raises(FitError, match=message):
-        fit.load(write_changed(tmp_path, result, change))
+        coefficients.load(write_changed(tmp_path, result, change))
 
 
 def test_load_without_pfet(tmp_path, result):
-    matching = fit.load(write_changed(tmp_path, result, drop_pfet))
+    matching = coefficients.load(write_changed(tmp_path, result, drop_pfet))
     with pytest.raises(FitError, match="no fitted form for kind 'pfet'"):
         matching.a_vt("pfet", 8.0, 1.0)
 
@@ -348,10 +350,10 @@ def test_load_without_pfet(tmp_path, result):
 # one real run
 
 def test_live_pairs_agree_with_kit(tmp_path, kit):
-    geometry = fit.Geometry(*fit.CHECK)
+    geometry = measure.Geometry(*measure.CHECK)
     header = spice.corner_header(QUANTIZER, "tt", 27, mismatch=True)
-    print(f"running {fit.MIN_PAIRS} pairs of {geometry.label}")
-    sigma = fit.measure_mos(header, geometry, fit.MIN_PAIRS, 101, tmp_path / geometry.label)
+    print(f"running {form.MIN_PAIRS} pairs of {geometry.label}")
+    sigma = measure.measure_mos(header, geometry, form.MIN_PAIRS, 101, tmp_path / geometry.label)
     expected = kit.mos_pair_sigma_mv(geometry.kind, geometry.w_total, geometry.l)
     print(f"Monte Carlo {sigma:.3f} mV, kit {expected:.3f} mV")
-    assert fit.kit_check(geometry, sigma, fit.MIN_PAIRS, expected)["agrees"]
+    assert form.kit_check(geometry, sigma, form.MIN_PAIRS, expected)["agrees"]

@@ -5,7 +5,8 @@ from collections import Counter
 import klayout.db as db
 import pytest
 
-from sugtrim import build, cli, netlist
+from sugtrim import build, cli
+from sugtrim.netlist import elements, trim as trim_netlist
 from sugtrim.layout import comparator, place, trim
 from sugtrim.layout.layers import LABELS, index
 from sugtrim.layout.place import DrawnFinger, Pin, Role
@@ -16,9 +17,9 @@ SPEC = "specs/quantizer.yaml"
 
 
 @pytest.fixture(scope="module")
-def drawn(tmp_path_factory):
+def drawn(tmp_path_factory, fixture_sizes):
     folder = tmp_path_factory.mktemp("layout")
-    cell = build.netlist_step(SPEC, folder)
+    cell = build.netlist_step(SPEC, folder, fixture_sizes)
     path = comparator.write(cell, folder / "comparator.gds")
     layout = db.Layout()
     layout.read(str(path))
@@ -96,7 +97,7 @@ def test_every_matched_row_is_common_centroid(drawn):
 
 def test_fingers_have_the_netlist_sizes(drawn):
     cell, _, fingers = drawn
-    wanted = sorted((round(device.w / device.nf, 3), device.l) for device in cell.devices for _ in range(device.nf))
+    wanted = sorted((round(device.w / device.nf, 3), device.l) for device in cell.mosfets for _ in range(device.nf))
     found = sorted((round(one.width, 3), round(one.length, 3)) for one in fingers
                    if not one.gate == one.left == one.right)
     dummies = [one for one in fingers if one.gate == one.left == one.right]
@@ -157,8 +158,8 @@ def test_orient_shares_a_source_or_breaks_the_diffusion():
 
 def test_pair_of_unequal_devices_raises():
     layout = db.Layout()
-    one = netlist.Device("MA", netlist.NFET, "d1", "g1", "s", "vss", 2.0, 0.5, 2)
-    other = netlist.Device("MB", netlist.NFET, "d2", "g2", "s", "vss", 2.2, 0.5, 2)
+    one = elements.Mosfet("MA", elements.NFET, "d1", "g1", "s", "vss", 2.0, 0.5, 2)
+    other = elements.Mosfet("MB", elements.NFET, "d2", "g2", "s", "vss", 2.2, 0.5, 2)
     with pytest.raises(ValueError, match="differ in size"):
         place.matched_pair(layout, "pair", [one, other], "vss")
 
@@ -221,11 +222,11 @@ def test_missing_sizes_fail(tmp_path):
 # Trimmed comparator
 
 @pytest.fixture(scope="module")
-def trimmed(tmp_path_factory):
+def trimmed(tmp_path_factory, fixture_sizes):
     folder = tmp_path_factory.mktemp("trimmed")
-    build.netlist_step(SPEC, folder)
+    build.netlist_step(SPEC, folder, fixture_sizes)
     sizes = build.load_sizes(folder / "sizes.json")
-    cell = netlist.trimmed_comparator(sizes["comparator"], sizes["trim"])
+    cell = trim_netlist.trimmed_comparator(sizes["comparator"], sizes["trim"])
     path = comparator.write(cell, folder / "comparator_trim.gds")
     layout = db.Layout()
     layout.read(str(path))
@@ -240,7 +241,7 @@ def test_trimmed_comparator_builds_with_the_netlist_sizes(trimmed):
     box = top.dbbox()
     print(f"comparator_trim {box.width():.2f} x {box.height():.2f} um")
     assert 0 < box.width() * box.height() < 15000
-    wanted = sorted((round(device.w / device.nf, 3), device.l) for device in cell.devices for _ in range(device.nf))
+    wanted = sorted((round(device.w / device.nf, 3), device.l) for device in cell.mosfets for _ in range(device.nf))
     found = sorted((round(one.width, 3), round(one.length, 3)) for one in fingers if not one.gate == one.left == one.right)
     print(f"{len(found)} fingers against {len(wanted)} in the netlist")
     assert found == wanted

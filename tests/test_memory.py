@@ -2,13 +2,15 @@
 
 import pytest
 
-from sugtrim import netlist, size, spec, spice
-from sugtrim.size import load_matching
+from sugtrim import size, spec, spice
+from sugtrim.fit.coefficients import load_matching
+from sugtrim.netlist.comparator import comparator
 
 from pathlib import Path
 
 ROOT = Path(__file__).resolve().parent.parent
 QUANTIZER = spec.load(ROOT / "specs" / "quantizer.yaml")
+FIXTURE = ROOT / "tests" / "cases" / "mismatch_fixture.json"
 
 DECK = """comparator memory, a full-scale input then a small one of the other sign
 * the input moves 2 ns after the first decision, while the equalizer holds the outputs together
@@ -42,11 +44,11 @@ def settling(start, first, second, tau_ns, sign):
 
 
 def run(tmp_path, corner, first, second, equalizer=True, move_ns=14.5, tau_ns=1.0):
-    matching = load_matching(size.FIXTURE)
+    matching = load_matching(FIXTURE)
     sizes, _ = size.size_comparator(QUANTIZER, matching)
-    cell = netlist.comparator(sizes)
+    cell = comparator(sizes)
     if not equalizer:
-        cell.devices = [device for device in cell.devices if device.name not in ("MEP", "MEN")]
+        cell.elements = [element for element in cell.elements if element.name not in ("MEP", "MEN")]
         cell.groups.pop("equalizer")
     path = tmp_path / "comparator.spice"
     path.write_text(cell.spice())

@@ -91,8 +91,8 @@ def test_table_missing_corner_fails():
 
 # latch tail tap
 
-def test_tap_schematic(tmp_path):
-    build.netlist_step(ROOT / "specs" / "quantizer.yaml", tmp_path)
+def test_tap_schematic(tmp_path, fixture_sizes):
+    build.netlist_step(ROOT / "specs" / "quantizer.yaml", tmp_path, fixture_sizes)
     text, sources = op.tap_latch_tail((tmp_path / "comparator.spice").read_text())
     assert sources == ["vlatch0"]
     assert "XMLT ls clkb latch_tap0 vdd " in text
@@ -116,9 +116,9 @@ def test_tap_without_latch_tail_fails():
 
 # one real run
 
-def test_tail_current_at_tt(tmp_path):
-    cell = build.netlist_step(ROOT / "specs" / "quantizer.yaml", tmp_path / "netlist")
-    tail, replica = cell.device("MT"), cell.device("MRT")
+def test_tail_current_at_tt(tmp_path, fixture_sizes):
+    cell = build.netlist_step(ROOT / "specs" / "quantizer.yaml", tmp_path / "netlist", fixture_sizes)
+    tail, replica = cell.element("MT"), cell.element("MRT")
     ratio = (tail.w / tail.l) / (replica.w / replica.l)
     expected = ratio * QUANTIZER.ibias_ua
     print(f"hand calculation: {ratio:g} x {QUANTIZER.ibias_ua:g} uA = {expected:g} uA")

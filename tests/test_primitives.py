@@ -8,7 +8,8 @@ import klayout.db as db
 import pytest
 
 from sugtrim.layout.layers import LABELS, LAYERS, index
-from sugtrim.layout.primitives import Finger, guard_ring, interdigitate, mosfet, mosfet_row, pin, place, via_stack
+from sugtrim.layout.metal import pin, via_stack
+from sugtrim.layout.primitives import Finger, guard_ring, interdigitate, mosfet, mosfet_row, place
 
 PAIR = {"A": ("inp", "outn"), "B": ("inn", "outp")}
 

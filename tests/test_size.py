@@ -8,8 +8,10 @@ from pathlib import Path
 
 import pytest
 
-from sugtrim import build, cli, netlist, size, spec
+from sugtrim import budgets, build, cli, kit, report, size, sizing_op, spec
+from sugtrim.netlist import comparator
 from sugtrim.equations import SizingError
+from sugtrim.fit import coefficients
 
 ROOT = Path(__file__).resolve().parents[1]
 SPEC = ROOT / "specs" / "quantizer.yaml"
@@ -24,7 +26,7 @@ def design():
 
 @pytest.fixture(scope="module")
 def matching():
-    return size.load_matching(FIXTURE)
+    return coefficients.load_matching(FIXTURE)
 
 
 # comparator
@@ -70,10 +72,10 @@ def test_input_area_from_its_own_a_vt(design, matching):
 
 def test_netlist_uses_sizes(design, matching):
     sizes, _ = size.size_comparator(design, matching)
-    cell = netlist.comparator(sizes)
-    assert cell.ports == netlist.COMPARATOR_PORTS
-    assert cell.device("MIP").w == sizes["input"]["w"]
-    assert cell.device("MDN").l == sizes["load_diode"]["l"]
+    cell = comparator.comparator(sizes)
+    assert cell.ports == comparator.PORTS
+    assert cell.element("MIP").w == sizes["input"]["w"]
+    assert cell.element("MDN").l == sizes["load_diode"]["l"]
     text = cell.spice()
     assert text.startswith(".subckt comparator vinp vinn vcm ibias clk outp outn valid vdd vss")
     assert "XMIP xp vinp tail vss sky130_fd_pr__nfet_01v8" in text
@@ -83,7 +85,7 @@ def test_netlist_missing_size_fails(design, matching):
     sizes, _ = size.size_comparator(design, matching)
     del sizes["tail"]
     with pytest.raises(KeyError):
-        netlist.comparator(sizes)
+        comparator.comparator(sizes)
 
 
 # fit file
@@ -103,21 +105,21 @@ def test_fixture_unknown_kind_fails(matching):
 
 def test_missing_fit_fails(tmp_path):
     with pytest.raises(SizingError, match="cannot read"):
-        size.load_matching(tmp_path / "none.json")
+        coefficients.load_matching(tmp_path / "none.json")
 
 
 def test_garbled_fit_fails(tmp_path):
     path = tmp_path / "garbled.json"
     path.write_text('{"fixture": true, "a_vt": ')
     with pytest.raises(SizingError, match="not valid JSON"):
-        size.load_matching(path)
+        coefficients.load_matching(path)
 
 
 def test_fixture_without_coefficients_fails(tmp_path):
     path = tmp_path / "empty.json"
     path.write_text('{"fixture": true}')
     with pytest.raises(SizingError, match="a_vt"):
-        size.load_matching(path)
+        coefficients.load_matching(path)
 
 
 def test_negative_coefficient_fails(tmp_path):
@@ -126,7 +128,7 @@ def test_negative_coefficient_fails(tmp_path):
     path = tmp_path / "negative.json"
     path.write_text(json.dumps(data))
     with pytest.raises(SizingError, match="pfet"):
-        size.load_matching(path)
+        coefficients.load_matching(path)
 
 
 class Stub:
@@ -138,44 +140,42 @@ class Stub:
 
 
 def test_fit_file_goes_through_fit_load(tmp_path, monkeypatch):
-    from sugtrim import fit
     path = tmp_path / "mismatch.json"
     path.write_text(json.dumps({"generator": "sugtrim fit specs/quantizer.yaml", "seed": 7,
                                 "geometries": [{"pairs": 200, "seed": 123}], "mim": {"areas": [{"pairs": 200}]}}))
     calls = []
-    monkeypatch.setattr(fit, "load", lambda given: calls.append(given) or Stub(), raising=False)
-    assert size.load_matching(path).k_c() == 0.45
+    monkeypatch.setattr(coefficients, "load", lambda given: calls.append(given) or Stub())
+    assert coefficients.load_matching(path).k_c() == 0.45
     assert calls == [path]
-    assert size.fit_provenance(path) == "written by `sugtrim fit specs/quantizer.yaml`, seed 7, 200 pairs a structure"
+    assert coefficients.fit_provenance(path) == "written by `sugtrim fit specs/quantizer.yaml`, seed 7, 200 pairs a structure"
 
 
 def test_fit_load_error_fails(tmp_path, monkeypatch):
-    from sugtrim import fit
     path = tmp_path / "mismatch.json"
     path.write_text("{}")
 
     def broken(given):
         raise RuntimeError("no fitted forms")
-    monkeypatch.setattr(fit, "load", broken, raising=False)
+    monkeypatch.setattr(coefficients, "load", broken)
     with pytest.raises(SizingError, match="no fitted forms"):
-        size.load_matching(path)
+        coefficients.load_matching(path)
 
 
 def test_fixture_provenance():
-    assert size.fit_provenance(FIXTURE) == "test fixture, no Monte Carlo seeds or pairs"
+    assert coefficients.fit_provenance(FIXTURE) == "test fixture, no Monte Carlo seeds or pairs"
 
 
 # kit capacitor
 
 def test_mim_parameters_from_kit(design):
-    area_cap, offset = size.mim_parameters(design, "tt")
+    area_cap, offset = kit.mim_parameters(design, "tt")
     assert area_cap == pytest.approx(2e-15)
     assert offset == pytest.approx(0.15)
 
 
 def test_mim_parameters_unknown_section_fails(design):
     with pytest.raises(Exception, match="nokit"):
-        size.mim_parameters(design, "nokit")
+        kit.mim_parameters(design, "nokit")
 
 
 # operating points
@@ -186,7 +186,7 @@ def real(design, matching, tmp_path_factory):
     sizes = size.build_sizes(design, matching, size.start_plan(CHOICES), CHOICES)
     folder = tmp_path_factory.mktemp("size_op") / "tt_27"
     print(f"running the sizing operating point at tt_27 in {folder}")
-    point = size.run_corner(design, design.corner("tt_27"), sizes, CHOICES, folder)
+    point = sizing_op.run_corner(design, design.corner("tt_27"), sizes, CHOICES, folder)
     return sizes, point
 
 
@@ -212,7 +212,7 @@ def test_real_point_at_tt(real):
 
 def test_op_deck(design, real):
     sizes, _ = real
-    _, deck, names = size.op_deck(design, design.corner("ss_m40"), sizes, CHOICES, "cell.spice")
+    _, deck, names = sizing_op.op_deck(design, design.corner("ss_m40"), sizes, CHOICES, "cell.spice")
     assert deck.count("set num_threads=1") == 1
     assert ".temp -40" in deck
     assert {"ron_in0", "ron_in12", "ron_top", "mip_gm", "mtup0_gm", "pre_f3db", "latch_c", "top_c"} <= set(names)
@@ -224,7 +224,7 @@ def test_read_point_missing_fails(real):
     figures = dict(point)
     del figures["mip_gm"]
     with pytest.raises(SizingError, match="mip_gm was not printed"):
-        size.read_point(figures, list(point), "case")
+        sizing_op.read_point(figures, list(point), "case")
 
 
 @pytest.mark.parametrize("value", [0.0, -1e-3, math.nan, math.inf])
@@ -232,7 +232,7 @@ def test_read_point_garbled_fails(real, value):
     _, point = real
     figures = dict(point, ron_top=value)
     with pytest.raises(SizingError, match="ron_top"):
-        size.read_point(figures, list(point), "case")
+        sizing_op.read_point(figures, list(point), "case")
 
 
 def test_run_corner_failed_run_fails(design, real, tmp_path):
@@ -240,7 +240,7 @@ def test_run_corner_failed_run_fails(design, real, tmp_path):
     broken = json.loads(json.dumps(sizes))
     broken["switches"]["top_n"]["l"] = 0.01
     with pytest.raises(SizingError, match="tt_27"):
-        size.run_corner(design, design.corner("tt_27"), broken, CHOICES, tmp_path / "tt_27")
+        sizing_op.run_corner(design, design.corner("tt_27"), broken, CHOICES, tmp_path / "tt_27")
 
 
 # equations at every corner, from the real point spread over the corners
@@ -258,7 +258,7 @@ def spread(design, point):
 @pytest.fixture(scope="module")
 def evaluated(design, matching, real):
     sizes, point = real
-    rows, common = size.evaluate(design, matching, sizes, spread(design, point), CHOICES)
+    rows, common = budgets.evaluate(design, matching, sizes, spread(design, point), CHOICES)
     return sizes, rows, common
 
 
@@ -272,15 +272,15 @@ def test_evaluate_every_corner(design, evaluated):
 
 def test_range_binds_cold_and_residual_hot(design, evaluated):
     _, rows, _ = evaluated
-    found = {item["name"]: item for item in size.budgets(design, rows, evaluated[2], CHOICES)}
+    found = {item["name"]: item for item in budgets.budgets(design, rows, evaluated[2], CHOICES)}
     assert found["trim range against 5 offset sigmas"]["corner"].endswith("m40")
     assert found["trim residual"]["corner"].endswith("85")
 
 
 def test_budgets_either_order(design, evaluated):
     _, rows, common = evaluated
-    forward = size.budgets(design, rows, common, CHOICES)
-    backward = size.budgets(design, dict(reversed(list(rows.items()))), common, CHOICES)
+    forward = budgets.budgets(design, rows, common, CHOICES)
+    backward = budgets.budgets(design, dict(reversed(list(rows.items()))), common, CHOICES)
     distinct = 0
     for one, other in zip(forward, backward):
         assert (one["name"], one["value"]) == (other["name"], other["value"])
@@ -302,7 +302,7 @@ def test_residual_just_past(design, evaluated, value, met):
     _, rows, common = evaluated
     changed = {name: dict(row, residual_mv=0.5) for name, row in rows.items()}
     changed["sf_27"]["residual_mv"] = value
-    item = next(item for item in size.budgets(design, changed, common, CHOICES) if item["name"] == "trim residual")
+    item = next(item for item in budgets.budgets(design, changed, common, CHOICES) if item["name"] == "trim residual")
     assert (item["corner"], item["met"]) == ("sf_27", met)
 
 
@@ -311,7 +311,7 @@ def test_settling_just_past(design, evaluated, factor, met):
     _, rows, common = evaluated
     changed = {name: dict(row, settle_pre_ns=5.0) for name, row in rows.items()}
     changed["ff_85"]["settle_pre_ns"] = changed["ff_85"]["settle_pre_max_ns"] * factor
-    item = next(item for item in size.budgets(design, changed, common, CHOICES) if item["name"].startswith("pre-amplifier"))
+    item = next(item for item in budgets.budgets(design, changed, common, CHOICES) if item["name"].startswith("pre-amplifier"))
     assert (item["corner"], item["met"]) == ("ff_85", met)
 
 
@@ -340,9 +340,9 @@ def test_report(design, matching, evaluated):
     plan = size.start_plan(CHOICES)
     _, decisions = size.choose(design, matching, plan, rows, CHOICES)
     sizes = size.build_sizes(design, matching, plan, CHOICES, size.reasons_from(plan, decisions, CHOICES))
-    text = size.report(design, "specs/quantizer.yaml", FIXTURE.relative_to(ROOT), "sugtrim size specs/quantizer.yaml",
+    text = report.report(design, "specs/quantizer.yaml", FIXTURE.relative_to(ROOT), "sugtrim size specs/quantizer.yaml",
                        sizes, rows, common, decisions, 1, CHOICES)
-    again = size.report(design, "specs/quantizer.yaml", FIXTURE.relative_to(ROOT), "sugtrim size specs/quantizer.yaml",
+    again = report.report(design, "specs/quantizer.yaml", FIXTURE.relative_to(ROOT), "sugtrim size specs/quantizer.yaml",
                         sizes, rows, common, decisions, 1, CHOICES)
     assert text == again
     first = text.splitlines()[0]
@@ -384,7 +384,7 @@ def test_netlist_reads_current_sizes(written, tmp_path, monkeypatch):
     monkeypatch.setattr(size, "run", lambda *args, **kwargs: pytest.fail("sized again"))
     assert build.stale_reason(path, spec_copy) is None
     cell = build.netlist_step(spec_copy, tmp_path / "netlist", path)
-    assert cell.device("MIP").w == json.loads(path.read_text())["comparator"]["input"]["w"]
+    assert cell.element("MIP").w == json.loads(path.read_text())["comparator"]["input"]["w"]
     assert (tmp_path / "netlist" / "comparator.spice").is_file()
     assert json.loads((tmp_path / "netlist" / "sizes.json").read_text())["comparator"]["input"]
 
@@ -402,19 +402,6 @@ def test_stale_sizes(written, tmp_path, monkeypatch):
     # a changed fit file
     fit_copy.write_text(fit_copy.read_text().replace("0.47,", "0.48,"))
     assert "fit file" in build.stale_reason(path, spec_copy)
-
-
-def test_fixture_sizes_stale_once_a_fit_exists(written, tmp_path, monkeypatch):
-    path, spec_copy, _ = written
-    data = json.loads(path.read_text())
-    data["inputs"].update(fit=str(FIXTURE), fit_sha256=size.digest(FIXTURE))
-    path.write_text(json.dumps(data))
-    monkeypatch.setattr(size, "DEFAULT_FIT", tmp_path / "none.json")
-    assert build.stale_reason(path, spec_copy) is None
-    fit = tmp_path / "mismatch.json"
-    fit.write_text("{}")
-    monkeypatch.setattr(size, "DEFAULT_FIT", fit)
-    assert "now exists" in build.stale_reason(path, spec_copy)
 
 
 def test_garbled_sizes_are_stale(tmp_path):

@@ -5,7 +5,8 @@ from pathlib import Path
 
 import pytest
 
-from sugtrim import netlist, size, spec, spice
+from sugtrim import spec, spice
+from sugtrim.netlist import trim
 
 ROOT = Path(__file__).resolve().parent.parent
 QUANTIZER = spec.load(ROOT / "specs" / "quantizer.yaml")
@@ -37,7 +38,7 @@ print difference
 def cell(tmp_path_factory):
     sizes = json.loads(SIZES.read_text())
     path = tmp_path_factory.mktemp("trim") / "comparator_trim.spice"
-    path.write_text(netlist.trimmed_comparator(sizes["comparator"], sizes["trim"]).spice())
+    path.write_text(trim.trimmed_comparator(sizes["comparator"], sizes["trim"]).spice())
     return path
 
 

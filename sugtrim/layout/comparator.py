@@ -75,7 +75,7 @@ def plain_rows(layout: db.Layout, name: str, devices: list, level_taps: bool = F
 
 def floorplan(layout: db.Layout, cell) -> list[list[Slot]]:
     """The comparator's rows as columns of slots, each column from the bottom up."""
-    device = cell.device
+    device = cell.element
 
     def pair(name, first, second):
         one, other = device(first), device(second)

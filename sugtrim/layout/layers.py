@@ -102,3 +102,23 @@ def index(layout: db.Layout, name: str) -> int:
     """The layout's index of a named layer."""
     number, datatype = LAYERS[name]
     return layout.layer(number, datatype)
+
+
+# Size the via cuts, half widths in nm
+CUT_HALF = {"mcon": RULES["mcon"] // 2, "via": RULES["via"] // 2, "via2": RULES["via2"] // 2}
+
+
+def grid_nm(value: float, what: str) -> int:
+    """A length in um as whole nm, which must lie on the grid."""
+    nm = round(value * 1000)
+    if abs(nm - value * 1000) > 1e-6 or nm % GRID:
+        raise ValueError(f"{what} = {value} um is not on the {GRID} nm grid")
+    return nm
+
+
+def grid_down(value: float) -> int:
+    return int(value // GRID) * GRID
+
+
+def grid_up(value: float) -> int:
+    return -grid_down(-value)

@@ -263,7 +263,7 @@ def row(layout: db.Layout, name: str, model: str, w: float, l: float, segments: 
 def matched_pair(layout: db.Layout, name: str, devices: list, body: str, rail: str | None = None,
                  gate_side: str = "bottom", tap: str = "strip", pattern: str | None = None) -> Row:
     """Two devices of one size in a common-centroid row (ABBA for two fingers a side) with dummies at both ends.
-    devices are netlist Devices (name, gate, drain, source, w, l, nf)."""
+    devices are netlist Mosfets (name, gate, drain, source, w, l, nf)."""
     first, second = devices
     if (first.model, first.w, first.l, first.nf) != (second.model, second.w, second.l, second.nf):
         raise ValueError(f"{first.name} and {second.name} differ in size; a matched pair needs one size")

@@ -1,4 +1,4 @@
-"""MOSFET rows, taps, via stacks and pins"""
+"""MOSFET rows and taps"""
 
 from __future__ import annotations
 
@@ -7,7 +7,7 @@ from collections import defaultdict
 
 import klayout.db as db
 
-from .layers import CUTS, DBU, GRID, LABELS, METALS, RULES, index
+from .layers import CUT_HALF, CUTS, DBU, RULES, grid_down, grid_nm, grid_up, index
 
 MODELS = {"nfet_01v8": "n", "pfet_01v8": "p"}
 PREFIX = "sky130_fd_pr__"
@@ -32,9 +32,6 @@ RING_MARGIN = 400
 # clears the met1 of the source and drain stripes.
 GATE_GAP = 300
 
-# Size the via stack pads and cuts, half widths in nm
-PAD_HALF = {"li1": 125, "met1": 160, "met2": 185, "met3": 250}
-CUT_HALF = {"mcon": RULES["mcon"] // 2, "via": RULES["via"] // 2, "via2": RULES["via2"] // 2}
 
 
 @dataclasses.dataclass(frozen=True)
@@ -76,28 +73,13 @@ class Drawn:
 
 # Geometry helpers
 
-def _nm(value: float, what: str) -> int:
-    nm = round(value * 1000)
-    if abs(nm - value * 1000) > 1e-6 or nm % GRID:
-        raise ValueError(f"{what} = {value} um is not on the {GRID} nm grid")
-    return nm
-
-
-def _down(value: float) -> int:
-    return int(value // GRID) * GRID
-
-
-def _up(value: float) -> int:
-    return -_down(-value)
-
-
 def _cuts(start: int, stop: int, size: int, space: int) -> list[int]:
     """Lower edges of as many cuts as fit in [start, stop], centred."""
     count = (stop - start - size) // (size + space) + 1
     if stop - start < size or count < 1:
         return []
     span = count * size + (count - 1) * space
-    first = start + _down((stop - start - span) / 2)
+    first = start + grid_down((stop - start - span) / 2)
     return [first + step * (size + space) for step in range(count)]
 
 
@@ -105,8 +87,8 @@ def _widen(low: int, high: int, least: int) -> tuple[int, int]:
     """A range around [low, high] at least `least` long, on the grid."""
     if high - low >= least:
         return low, high
-    low = low - _up((least - (high - low)) / 2)
-    return low, low + _up(least)
+    low = low - grid_up((least - (high - low)) / 2)
+    return low, low + grid_up(least)
 
 
 class _Sketch:
@@ -166,7 +148,7 @@ def _contacts(sketch: _Sketch, centre: int, top: int) -> db.Box:
     for y in mcons:
         sketch.add("mcon", centre - half, y, centre + half, y + RULES["mcon"])
     end = RULES["met1_mcon_end"]
-    bottom, top = _widen(mcons[0] - end, mcons[-1] + RULES["mcon"] + end, _up(RULES["met1_area"] / LINE))
+    bottom, top = _widen(mcons[0] - end, mcons[-1] + RULES["mcon"] + end, grid_up(RULES["met1_area"] / LINE))
     return db.Box(centre - LINE // 2, bottom, centre + LINE // 2, top)
 
 
@@ -286,7 +268,7 @@ def mosfet_row(layout: db.Layout, name: str, model: str, w: float, l: float, fin
 
     The cell's lower left corner is at (0, 0). Drawn.terminals maps each net to its met1 and met2 shapes."""
     full, polarity = model_name(model)
-    width, length = _nm(w, "w"), _nm(l, "l")
+    width, length = grid_nm(w, "w"), grid_nm(l, "l")
     if width < RULES["gate_width"]:
         raise ValueError(f"w = {w} um is below the kit's least width of {RULES['gate_width'] / 1000} um")
     if length < RULES["gate_length"]:
@@ -347,7 +329,7 @@ def mosfet_row(layout: db.Layout, name: str, model: str, w: float, l: float, fin
         sketch.add("poly", left, row_bottom - RULES["poly_licon_end"], right, pad_top)
         cuts = _poly_contacts(sketch, left, right, row_bottom, along=True)
         height = licon + 2 * BAR_MARGIN
-        left, right = _widen(cuts.left - RULES["met1_mcon_end"], cuts.right + RULES["met1_mcon_end"], _up(RULES["met1_area"] / height))
+        left, right = _widen(cuts.left - RULES["met1_mcon_end"], cuts.right + RULES["met1_mcon_end"], grid_up(RULES["met1_area"] / height))
         bar = sketch.add("met1", left, row_bottom - BAR_MARGIN, right, row_bottom - BAR_MARGIN + height)
         sketch.terminal(net, "met1", bar)
         finger_bottom = dict.fromkeys(active, pad_top)
@@ -361,9 +343,9 @@ def mosfet_row(layout: db.Layout, name: str, model: str, w: float, l: float, fin
             sketch.add("poly", left, row_bottom - RULES["poly_licon_end"], right, pad_top)
             cuts = _poly_contacts(sketch, left, right, row_bottom, along=False)
             height = licon + 2 * RULES["met1_mcon_end"]
-            left, right = _widen(cuts.left - BAR_MARGIN, cuts.right + BAR_MARGIN, _up(RULES["met1_area"] / height))
+            left, right = _widen(cuts.left - BAR_MARGIN, cuts.right + BAR_MARGIN, grid_up(RULES["met1_area"] / height))
             metal = sketch.add("met1", left, row_bottom - RULES["met1_mcon_end"], right, row_bottom - RULES["met1_mcon_end"] + height)
-            pads.append((net, _down((left + right) / 2), metal))
+            pads.append((net, grid_down((left + right) / 2), metal))
             finger_bottom.update(dict.fromkeys(range(first, last + 1), pad_top))
             previous = (left, right, level)
         # Cover staggered pads with one npc box, since their corners come closer than the npc spacing
@@ -468,7 +450,7 @@ def guard_ring(layout: db.Layout, name: str, model: str, width: float, height: f
     pfet_01v8, where an nwell also covers the inner area. Diffusion inside must keep 0.4 um from the inner edge.
     Drawn.terminals[body] holds the ring's met1 sides: bottom, top, left and right."""
     full, polarity = model_name(model)
-    inner = db.Box(0, 0, _nm(width, "width"), _nm(height, "height"))
+    inner = db.Box(0, 0, grid_nm(width, "width"), grid_nm(height, "height"))
     # Keep the implant's hole at least one implant space wide
     if min(inner.width(), inner.height()) < 2 * RULES["implant_diff"] + RULES["implant_width"]:
         raise ValueError(f"the inner area of {width} x {height} um is too small for a ring")
@@ -500,39 +482,6 @@ def mosfet(layout: db.Layout, name: str, model: str, w: float, l: float, nf: int
 
 def place(top: db.Cell, drawn: Drawn, x: float, y: float) -> dict[str, list[Terminal]]:
     """Place a drawn cell in top with its lower left corner at (x, y) um. Returns its terminals where they now lie."""
-    move = db.DTrans(_nm(x, "x") * DBU, _nm(y, "y") * DBU)
+    move = db.DTrans(grid_nm(x, "x") * DBU, grid_nm(y, "y") * DBU)
     top.insert(db.DCellInstArray(drawn.cell.cell_index(), move))
     return {net: [Terminal(one.layer, one.box.transformed(move)) for one in shapes] for net, shapes in drawn.terminals.items()}
-
-
-def pin(cell: db.Cell, layer: str, box: db.DBox, net: str):
-    """Mark a port: a pin shape over box and the net's name at its centre, on the label and pin layers of a metal.
-    The box must lie on drawn metal of that layer in the same cell or below it."""
-    if layer not in LABELS:
-        raise ValueError(f"no pin layer for {layer!r}; known: {', '.join(LABELS)}")
-    label, shape = LABELS[layer]
-    layout = cell.layout()
-    cell.shapes(layout.layer(*shape)).insert(box)
-    centre = box.center()
-    x, y = _down(centre.x / DBU), _down(centre.y / DBU)
-    cell.shapes(layout.layer(*label)).insert(db.Text(net, db.Trans(x, y)))
-
-
-def via_stack(cell: db.Cell, x: float, y: float, bottom: str, top: str) -> dict[str, db.DBox]:
-    """Stack cuts from metal bottom up to metal top (li1, met1, met2, met3) centred at (x, y) um, with a pad on
-    every metal between. Returns the pads by metal."""
-    if bottom not in METALS or top not in METALS or METALS.index(bottom) >= METALS.index(top):
-        raise ValueError(f"no via stack from {bottom!r} up to {top!r}; metals: {', '.join(METALS)}")
-    centre_x, centre_y = _nm(x, "x"), _nm(y, "y")
-    layout = cell.layout()
-    chosen = METALS[METALS.index(bottom):METALS.index(top) + 1]
-    pads = {}
-    for metal in chosen:
-        half = PAD_HALF[metal]
-        box = db.Box(centre_x - half, centre_y - half, centre_x + half, centre_y + half)
-        cell.shapes(index(layout, metal)).insert(box)
-        pads[metal] = box.to_dtype(DBU)
-    for lower, upper in zip(chosen, chosen[1:]):
-        half = CUT_HALF[CUTS[lower, upper]]
-        cell.shapes(index(layout, CUTS[lower, upper])).insert(db.Box(centre_x - half, centre_y - half, centre_x + half, centre_y + half))
-    return pads

@@ -10,7 +10,8 @@ import klayout.db as db
 
 from .layers import DBU, GRID, RULES, index
 from .place import Pin
-from .primitives import Terminal, pin as label_pin
+from .metal import pin as label_pin
+from .primitives import Terminal
 
 UM = DBU * GRID  # the drawing grid in um
 

@@ -49,7 +49,7 @@ class Unit:
 def units(cell, body: str = "vss") -> dict[str, list[Unit]]:
     """The netlist's unit sinks by drain net, each followed from its drain through its series devices to body."""
     by_drain = defaultdict(list)
-    for device in cell.devices:
+    for device in cell.mosfets:
         if device.name.startswith("MTU"):
             by_drain[device.drain].append(device)
     found = defaultdict(list)

@@ -1,0 +1,2 @@
+"""SPICE netlists of the quantizer's cells"""
+

@@ -24,15 +24,30 @@ From a fresh clone, two commands do the whole set-up. Each installs the Python p
 | `sugtrim check-spec specs/quantizer.yaml` | validates the specification and prints its summary |
 | `sugtrim fit specs/quantizer.yaml` | Monte Carlo at tt_mm on nfet and pfet pairs at every comparator geometry and others, and on MiM pairs, into `build/fit/mismatch.json` (200 pairs a structure, fixed seeds) |
 | `sugtrim size specs/quantizer.yaml` | sizes the quantizer at the 15 corners from ngspice operating points and the fit, into `build/quantizer/sizes.json` and the report `build/quantizer/sizing.md` |
-| `sugtrim design specs/quantizer.yaml` | fits and sizes until the fit holds every comparator geometry, then writes `build/netlist/comparator.spice` |
-| `sugtrim netlist specs/quantizer.yaml` | writes the comparator netlist from the existing sizes |
-| `sugtrim layout comparator` | draws `build/gds/comparator.gds` from the sizes |
+| `sugtrim design specs/quantizer.yaml` | fits the standard structures first when there is no fit yet, then fits and sizes until the fit holds every comparator geometry, and writes the comparator, trimmed comparator and quantizer netlists into `build/netlist/` |
+| `sugtrim netlist specs/quantizer.yaml` | writes the same netlists from the existing sizes, sizing first from `build/fit/mismatch.json` when they are missing or stale |
+| `sugtrim layout comparator` | draws `build/gds/comparator.gds` from the sizes (`sugtrim layout comparator_trim` draws the trimmed comparator) |
 | `sugtrim op` | operating point of the extracted comparator at the 15 corners |
 | `sugtrim offset-summary` | pre-trim offset of each corner of the last sign-off, and the benches' run times |
 | `make op` | extracts the comparator and runs `sugtrim op` on it |
 | `make cosim` | runs the SAR logic in Icarus Verilog against the quantizer netlist through d_cosim at tt (about 15 minutes) |
 
 `make signoff` runs `sugtrim design`, so a fresh clone fits and sizes before it draws. `doc/sizing.md` is the committed copy of the sizing report, and the sign-off fails when it differs from the one just built.
+
+## Code
+
+| Package or module | Job |
+|---|---|
+| `sugtrim/spec.py` | reads and checks the specification |
+| `sugtrim/fit/` | mismatch Monte Carlo (`measure`), the fitted forms (`form`) and the fit file (`coefficients`) |
+| `sugtrim/kit.py` | the kit's matching and MiM parameters |
+| `sugtrim/equations.py` | the sizing equations |
+| `sugtrim/size.py` | design choices and the sizing loop |
+| `sugtrim/sizing_op.py`, `sugtrim/budgets.py`, `sugtrim/report.py` | operating-point decks of the sizing, the budgets at every corner, the sizing report |
+| `sugtrim/switch_sizes.py` | bootstrap, driver and finger sizes derived from sizes.json |
+| `sugtrim/netlist/` | netlist elements and one module a cell (comparator, trim, switches, DAC, quantizer) |
+| `sugtrim/layout/` | device primitives, placement, routing and the comparator layouts |
+| `sugtrim/benches.py`, `sugtrim/op.py`, `sugtrim/summary.py` | bench decks, the extracted comparator's operating point, the offset summary |
 
 ## Documents
 
