@@ -55,7 +55,7 @@ Sizes
 Layout
 ------
 
-``sugtrim layout comparator`` draws the cell with klayout.db into ``build/gds/comparator.gds``. The input pair, the PMOS loads and the three latch pairs are ABBA rows, each with tied-off dummy fingers at both ends. Every port is a met3 pin labelled in the top cell. DRC, LVS and extraction pass through ``signoff run signoff/quantizer.toml``, which gives 1419 µm² for the cell and 9094 µm² for the trimmed comparator.
+``sugtrim layout comparator`` draws the cell with klayout.db into ``build/gds/comparator.gds``. The input pair, the PMOS loads and the three latch pairs are ABBA rows, each with tied-off dummy fingers at both ends. Every port is a met3 pin labelled in the top cell. Each row's taps are placed by the generator, which refuses a row whose diffusion would lie more than 15 µm from its tap strip. Signoff's DRC judges the latch-up rules (LU.2 and LU.3 in Magic's full rules) on the drawn cell. DRC, LVS and extraction pass through ``signoff run signoff/quantizer.toml``, which gives 1419 µm² for the cell and 9094 µm² for the trimmed comparator.
 
 Operating point
 ---------------

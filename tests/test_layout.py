@@ -171,23 +171,6 @@ def test_finger_width_off_the_grid_raises():
         place.finger_width(0.011, 1)
 
 
-def latchup_case(distance):
-    """A tap and a diffusion whose far edge lies distance um above the tap."""
-    layout = db.Layout()
-    layout.dbu = 0.001
-    top = layout.create_cell("case")
-    top.shapes(index(layout, "tap")).insert(db.DBox(0, 0, 1, 0.5))
-    top.shapes(index(layout, "diff")).insert(db.DBox(0, distance - 0.5, 1, 0.5 + distance))
-    return layout, top
-
-
-def test_latchup_just_inside_passes_and_just_past_fails():
-    comparator.check_latchup(*latchup_case(14.9))
-    print("14.9 um from a tap passes")
-    with pytest.raises(ValueError, match="more than 15.0 um"):
-        comparator.check_latchup(*latchup_case(15.1))
-
-
 def test_router_joins_two_pins_and_refuses_a_walled_pin():
     layout = db.Layout()
     layout.dbu = 0.001

@@ -17,7 +17,6 @@ ROW_GAP = 0.6
 BAND_GAP = 1.0
 COLUMN_GAP = 1.2
 MARGIN = 1.5
-LATCHUP = 15.0
 PORT_PITCH = 1.6
 # Route each pair's nets in this order. With sp first, sn lost the straight way up the latch column and went
 # round its left edge past valid, which moved the extracted offset by about 2 mV. xn first trims the rest.
@@ -167,19 +166,6 @@ def spread(places: dict[str, float], pitch: float | None = None) -> dict[str, fl
     return found
 
 
-def check_latchup(layout: db.Layout, top: db.Cell, reach: float = LATCHUP):
-    """Raise if some diffusion lies farther than reach from a tap of its own well."""
-    def region(name):
-        return db.Region(db.RecursiveShapeIterator(layout, top, index(layout, name))).merged()
-
-    nwell, diffusion, taps = region("nwell"), region("diff"), region("tap")
-    size = round(reach / DBU)
-    for kind, inside, tap in (("pfet", diffusion & nwell, taps & nwell), ("nfet", diffusion - nwell, taps - nwell)):
-        far = inside - tap.sized(size)
-        if not far.is_empty():
-            raise ValueError(f"{kind} diffusion at {far.bbox().to_dtype(DBU)} is more than {reach} um from a tap")
-
-
 def build(cell) -> db.Layout:
     """Draw the comparator from its netlist Cell, route it, and label its ports. Returns the layout."""
     layout = db.Layout()
@@ -191,7 +177,6 @@ def build(cell) -> db.Layout:
     # Cover each PMOS band with one nwell
     for well in wells:
         top.shapes(index(layout, "nwell")).insert(well)
-    check_latchup(layout, top)
 
     # Put the ports on the edges: inputs and bias below the pre-amplifier, clock and outputs above the latch
     area = top.dbbox().enlarged(MARGIN, MARGIN)
