@@ -1,6 +1,7 @@
 """Offset figures of a sign-off run"""
 
 import argparse
+import json
 import math
 import re
 import sys
@@ -16,7 +17,11 @@ class SummaryError(RuntimeError):
 
 
 def read_offsets(bench_dir, figure="pretrim_mv"):
-    """corner -> {"nominal": value or None, "samples": {index: value}} from every run log."""
+    """corner -> {"nominal": value or None, "samples": {index: value}} from every run log.
+
+    No row of the specification judges the pre-trim offset, so report.json does not hold it and
+    the run logs are read.
+    """
     bench_dir = Path(bench_dir)
     if not bench_dir.is_dir():
         raise SummaryError(f"{bench_dir}: no such run folder")
@@ -70,18 +75,20 @@ def report(corners):
 def main(argv=None):
     parser = argparse.ArgumentParser(description="pre-trim offset of each corner of a sign-off run")
     parser.add_argument("bench_dir", nargs="?", default="build/signoff/quantizer/spec/offset")
+    parser.add_argument("--report", default=None, help="signoff's report.json, default three folders above bench_dir")
     parser.add_argument("--times", action="store_true", help="also print the run times of every bench against its budget")
     args = parser.parse_args(argv)
+    bench_dir = Path(args.bench_dir)
+    report_path = Path(args.report) if args.report else bench_dir.parent.parent / "report.json"
     try:
-        print(report(read_offsets(args.bench_dir)))
+        print(report(read_offsets(bench_dir)))
         if args.times:
             print()
-            print(budget_report(Path(args.bench_dir).parent))
+            print(budget_report(bench_dir.parent, report_path=report_path))
     except SummaryError as error:
         print(f"offset summary: {error}", file=sys.stderr)
         return 1
     return 0
-
 
 
 # CPU budgets of the benches, in seconds for all their runs in one sign-off
@@ -89,7 +96,11 @@ BUDGETS = {"offset": 600.0}
 
 
 def run_seconds(bench_dir):
-    """Seconds of each run of a bench, from its deck's write to its log's last write."""
+    """Wall seconds of each run of a bench, from its deck's write to its log's last write.
+
+    signoff records no time for a single run, so the run folder's file times stand in. With one
+    ngspice thread a run and no more runs than cores, a run's wall time is at least its CPU time.
+    """
     bench_dir = Path(bench_dir)
     if not bench_dir.is_dir():
         raise SummaryError(f"{bench_dir}: no such run folder")
@@ -107,14 +118,34 @@ def run_seconds(bench_dir):
     return seconds
 
 
-def budget_report(spec_dir, budgets=BUDGETS):
-    """One line a bench: runs, total and longest run time, against its budget."""
-    lines = ["bench     runs  total_s  longest_s  budget_s  status"]
+def check_seconds(report_path, check="spec"):
+    """Wall seconds of one check of a sign-off, as report.json records them."""
+    report_path = Path(report_path)
+    try:
+        data = json.loads(report_path.read_text())
+        seconds = data["checks"][check]["seconds"]
+    except OSError as error:
+        raise SummaryError(f"{report_path}: cannot read ({error.strerror})") from None
+    except (ValueError, KeyError, TypeError):
+        raise SummaryError(f"{report_path}: no seconds recorded for the {check} check") from None
+    if isinstance(seconds, bool) or not isinstance(seconds, (int, float)) or not math.isfinite(seconds) or seconds < 0:
+        raise SummaryError(f"{report_path}: {check} check seconds {seconds!r} is not a time")
+    return float(seconds)
+
+
+def budget_report(spec_dir, budgets=BUDGETS, report_path=None):
+    """One line a bench: runs, total and longest wall time of its runs, against its CPU budget.
+
+    With report_path, a last line gives the wall time of the whole spec check from report.json.
+    """
+    lines = ["bench     runs  wall_total_s  wall_longest_s  cpu_budget_s  status"]
     for bench, budget in budgets.items():
         seconds = run_seconds(Path(spec_dir) / bench)
         total = sum(seconds.values())
         status = "within" if total <= budget else "over"
-        lines.append(f"{bench:8s} {len(seconds):5d} {total:8.0f} {max(seconds.values()):10.1f} {budget:9.0f}  {status}")
+        lines.append(f"{bench:8s} {len(seconds):5d} {total:13.0f} {max(seconds.values()):15.1f} {budget:13.0f}  {status}")
+    if report_path is not None:
+        lines.append(f"spec check: {check_seconds(report_path):.0f} s of wall time (report.json)")
     return "\n".join(lines)
 
 

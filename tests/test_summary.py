@@ -96,3 +96,27 @@ def test_missing_bench_or_deck_fails(tmp_path):
     (folder / "run.log").write_text("pretrim_mv = 0.1\n")
     with pytest.raises(summary.SummaryError):
         summary.budget_report(tmp_path, {"offset": 600.0})
+
+
+def write_report(path, seconds):
+    import json
+    path.write_text(json.dumps({"checks": {"spec": {"status": "open", "seconds": seconds}}}))
+
+
+def test_spec_seconds_from_report(tmp_path):
+    timed_run(tmp_path / "offset", "tt_sample_1", 30.0)
+    write_report(tmp_path / "report.json", 199.3)
+    lines = summary.budget_report(tmp_path, {"offset": 600.0}, tmp_path / "report.json").splitlines()
+    print("\n".join(lines))
+    assert lines[0].split()[2] == "wall_total_s"
+    assert lines[-1] == "spec check: 199 s of wall time (report.json)"
+
+
+@pytest.mark.parametrize("text", [None, "{", '{"checks": {}}', '{"checks": {"spec": {"seconds": "fast"}}}',
+                                  '{"checks": {"spec": {"seconds": -1}}}'])
+def test_missing_or_garbled_report_fails(tmp_path, text):
+    path = tmp_path / "report.json"
+    if text is not None:
+        path.write_text(text)
+    with pytest.raises(summary.SummaryError, match="report.json"):
+        summary.check_seconds(path)
