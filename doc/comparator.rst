@@ -1,7 +1,7 @@
 Comparator
 ==========
 
-The comparator resolves one bit of the quantizer in each 25 ns clock cycle. It is made of a continuous pre-amplifier, a PMOS-input StrongARM latch that evaluates while ``clk`` is high, and a NOR SR latch that holds the decision until the next evaluation. ``outp`` goes high when ``vinp`` is above ``vinn``. The trim cells are not part of the cell yet.
+The comparator resolves one bit of the quantizer in each 25 ns clock cycle. It is made of a continuous pre-amplifier, a PMOS-input StrongARM latch that evaluates while ``clk`` is high, and a NOR SR latch that holds the decision until the next evaluation. ``outp`` goes high when ``vinp`` is above ``vinn``. Two cells are drawn: ``comparator`` is the core, and ``comparator_trim`` adds the offset trim of the quantizer.
 
 Ports
 -----
@@ -27,6 +27,12 @@ Ports
    * - outp, outn
      - out
      - SR latch outputs
+   * - trim0 to trim4
+     - in
+     - trim code, offset binary (``comparator_trim`` only)
+   * - cal
+     - in
+     - turns on the calibration cell during the trim search (``comparator_trim`` only)
    * - valid
      - out
      - high once the latch has decided, low again when clk falls
@@ -46,6 +52,11 @@ The StrongARM latch has a PMOS input pair, because the pre-amplifier output sits
 The pre-amplifier's output pole is 7.5 ns to 9 ns, so on its own it would carry a large input over into the next decision. Two NMOS switches, gated by the latch outputs, short the pre-amplifier outputs from the moment the latch decides until ``clk`` falls. The SAR logic moves the DAC on the rising edge of ``valid``, so the top plates settle while the outputs are shorted, and each evaluation starts from balance with the DAC settled.
 
 The trimmed comparator (``comparator_trim``) adds five binary trim cells and a calibration cell. Each unit is a stack of two long NMOS devices mirrored from ``ibias``. Trim bit k steers cell k into the positive pre-amplifier output when high, which acts as a positive input, and into the negative one when low. While ``cal`` is high the calibration cell sinks one unit from the negative output, which moves the threshold by half a step, so the calibration search rounds to the nearest code. The 32 units sit in one array with each binary cell in common centroid.
+
+Valid and the decision
+----------------------
+
+``valid`` comes from a NOR of the latch outputs, which is a shorter path than the SR latch, so it rises before ``outp`` or ``outn`` has settled. With 10 mV decisions and 5 fF loads it leads them by 0.09 ns to 0.15 ns over the 15 corners. A circuit that captures the decision on ``valid`` must therefore delay it. The quantizer passes it through four long-channel inverters (cell ``valid_delay``), and the rule is that its ``valid`` rises at least 0.25 ns after ``outp`` or ``outn`` crosses mid-supply, above the 0.14 ns setup time of a sky130_fd_sc_hd__dfxtp_1 at tt. ``tests/test_valid.py`` checks the rule at every corner. On the schematic it found a least margin of 0.346 ns, at ff_m40 for a decision of ``outn``.
 
 Sizes
 -----
@@ -177,5 +188,3 @@ The figures below come from the same CI run (``signoff run signoff/quantizer.tom
      - 1.50
 
 The sizing predicts 1.39 mV at tt_27 (``doc/sizing.md``), 16 % below the 1.66 mV measured on 30 samples. Thirty samples give a sigma to about ±13 %, so the two are not yet shown to agree within the 25 % that the prediction row asks for. The 0.1 mV to 0.3 mV without mismatch is what is left of the routing offset described in ``doc/design_review.rst`` (S-2), within the 0.2 mV resolution of the fine ramp. An earlier layout without the equalizer, at commit 8736ffb, gave a sigma of 1.51 mV at tt and 0.10 mV without mismatch.
-
-The cell is 1419 µm² in that run, and the trimmed comparator 9094 µm².

@@ -36,7 +36,7 @@ First review
      - An NMOS-input StrongARM fed by the pre-amplifier output carries under 1 µA at cold and does not resolve in 12.5 ns.
      - blocks conversion at cold
      - PMOS-input StrongARM with outputs reset low, NOR SR latch.
-     - Built. ``sugtrim op`` on the extracted comparator prints the latch evaluation current at all 15 corners (38 µA to 59 µA, ``doc/comparator.rst``). CI runs it through ``make op``.
+     - Built. ``sugtrim op`` on the extracted comparator prints the latch evaluation current at all 15 corners (39.6 µA at sf_m40 to 62.2 µA at ss_85 in the ``.ci/run`` of commit 31f073d, ``doc/comparator.rst``). CI runs it through ``make op``.
    * - DR-5
      - Transmission-gate input and top-plate switches distort at slow-cold (SNDR 30.3 dB at sf -40 °C with an ideal quantizer).
      - blocks SNDR at cold
@@ -66,7 +66,7 @@ First review
      - The kit scales nfet mismatch by a geometry factor (1.06 at 8/1, 2.36 at 1/0.15), so one A_VT over all sizes predicts the input pair about 2x high.
      - breaks prediction row
      - Fit per geometry and predict each device at its own size.
-     - Built. ``sugtrim fit`` measures every comparator geometry and fits the kit's form in 1/W and 1/L, and the sizing takes each device's A_VT at its own geometry. The committed fit gives 10.64 mV um at nfet 1/0.15 and 4.85 mV um at 8/1 (ratio 2.19), and one coefficient misses those two points by 37 % (``tests/test_fit.py::test_single_coefficient_misses_committed``).
+     - Built. ``sugtrim fit`` measures every comparator geometry and fits the kit's form in 1/W and 1/L, and the sizing takes each device's A_VT at its own geometry. The committed fit gives 10.64 mV um at nfet 1/0.15 and 4.85 mV um at 8/1 (ratio 2.19), and the best single coefficient for those two points misses each by 37 % (``tests/test_fit.py::test_geometry_factor_between_short_and_long``).
    * - DR-11
      - CI estimated at 100 to 400 CPU-minutes.
      - CI over 60 minutes
@@ -76,7 +76,7 @@ First review
      - The tail node sits at 0.11 V to 0.15 V, so a simple mirror gives 34 µA to 36 µA instead of 40 µA.
      - degrades margin
      - Input pair in low inversion, tail biased by a replica of its drain voltage, trim sized from the simulated tail current.
-     - Built. ``sugtrim op`` on the extracted comparator gives 39.9 µA to 40.1 µA of tail current with the tail drain at 0.150 V to 0.253 V over the 15 corners (``doc/comparator.rst``). ``sugtrim size`` sizes the trim unit from the simulated tail and gm at each corner.
+     - Built. ``sugtrim op`` on the extracted comparator gives 39.85 µA to 40.10 µA of tail current with the tail drain at 0.146 V to 0.248 V over the 15 corners, in the ``.ci/run`` of commit 31f073d (``doc/comparator.rst``). ``sugtrim size`` sizes the trim unit from the simulated tail and gm at each corner.
 
 Second review
 -------------

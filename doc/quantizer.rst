@@ -63,6 +63,9 @@ Input switch
 Residue
    The noise-shaping ADC needs the error left after all six bits. One side's terminating unit is switched by the sixth decision, which moves the top plates by half an LSB, and the top plates are brought out for the loop filter. This changes the ports above, so it will get a design review of its own before it is built (R2-4).
 
+Decision capture
+   The SAR logic captures ``outp`` on the rising edge of ``valid``. The comparator's own ``valid`` leads its outputs, so the quantizer delays it through the ``valid_delay`` cell, and ``valid`` must rise at least 0.25 ns after ``outp`` or ``outn`` crosses mid-supply at every corner (``tests/test_valid.py``, ``doc/comparator.rst``).
+
 Noise bench
    The transient S-curve of the noise bench carries noise sources for the latch's devices as well as the pre-amplifier's, each sized at its corner (R2-5).
 

@@ -18,9 +18,9 @@ PRECHARGE_STAGES = 6
 SAMPLE_STAGES = 4
 DELAY_LENGTH_UM = 0.5
 
-# The comparator's valid rises with its SR latch outputs (0.47 ns and 0.48 ns after clk at
-# tt), so the logic could capture the old outp. The quantizer's valid therefore comes out
-# through four long-channel inverters, about 0.5 ns later.
+# The comparator's valid can rise before its SR latch outputs (42 ps before outp at tt), so
+# the logic could capture the old outp. The quantizer's valid therefore comes out through
+# four long-channel inverters, which tests/test_valid.py checks at every corner.
 VALID_STAGES = 4
 
 PORTS = (["vinp", "vinn", "vrefp", "vrefn", "vcm", "ibias", "clk", "track"]
@@ -69,8 +69,7 @@ def quantizer(sizes, support, name="quantizer"):
     logic.inv("PCL", "late1", "late", strength=top_drive)
 
     # delay valid until outp and outn have settled
-    logic.group = "valid delay"
-    logic.chain("VLD", "validc", "valid", VALID_STAGES, length=DELAY_LENGTH_UM)
+    cell.add("valid delay", Instance("VLD", "valid_delay", ["validc", "valid", "vdd", "vss"]))
 
     # top-plate switches
     for side in SIDES:
@@ -100,9 +99,18 @@ def quantizer(sizes, support, name="quantizer"):
     return cell
 
 
+def valid_delay(sizes, name="valid_delay"):
+    """The comparator's valid through VALID_STAGES long-channel inverters."""
+    cell = Cell(name, ["validc", "valid", "vdd", "vss"])
+    logic = Logic(cell, sizes["comparator"])
+    logic.group = "valid delay"
+    logic.chain("VLD", "validc", "valid", VALID_STAGES, length=DELAY_LENGTH_UM)
+    return cell
+
+
 def library(sizes, support):
     """Every subcircuit of the quantizer, leaves first; support is from switch_sizes.support_sizes."""
-    cells = [trimmed_comparator(sizes["comparator"], sizes["trim"]), cdac(sizes)]
+    cells = [trimmed_comparator(sizes["comparator"], sizes["trim"]), valid_delay(sizes), cdac(sizes)]
     for units in sorted(support, reverse=True):
         cells.append(group_switches(sizes, support, units))
     cells.append(quantizer(sizes, support))
