@@ -26,7 +26,7 @@ First review
      - Trim step and range scale with 1/gm, which moves about 31 % over the corners, so range at cold and step at hot cannot both close at 2.6 mV offset sigma.
      - blocks residual offset
      - Offset sigma at most 2.0 mV, range and residual evaluated at all 15 corners.
-     - Built. ``sugtrim size`` evaluates the range at the corner of largest gm and the residual at the corner of smallest gm, from ngspice operating points at the 15 corners (``doc/sizing.md``: range 11.4 mV against 6.66 mV at ss_m40, residual 0.638 mV at ff_85). ``tests/test_size.py::test_range_binds_cold_and_residual_hot`` and ``test_residual_just_past`` cover the inequalities. The 200-sample characterisation is not built yet (``sugtrim:characterise:corners``).
+     - Built. ``sugtrim size`` evaluates the range at the corner of largest gm and the residual at the corner of smallest gm, from ngspice operating points at the 15 corners (``doc/sizing.md``: range 11.32 mV against 6.93 mV at ss_m40, residual 0.679 mV at ff_85). ``tests/test_size.py::test_range_binds_cold_and_residual_hot`` and ``test_residual_just_past`` cover the inequalities. The 200-sample characterisation is not built yet (``sugtrim:characterise:corners``).
    * - DR-3
      - The 15-to-16 trim step varies with sqrt(31) times the current-cell sigma, and monotonicity alone needs only 6 % matching.
      - degrades margin
@@ -133,7 +133,7 @@ Findings of the sizing
    * - S-1
      - The pre-amplifier's output pole is 7.5 ns to 9 ns, so in the 12.5 ns before the next evaluation it does not forget a large input. On the schematic at tt, +30 mV followed by -10 mV was decided high.
      - blocks conversion
-     - Two NMOS switches, gated by the latch outputs lp and ln, short the pre-amplifier outputs from the latch decision until clk falls. ``sugtrim size`` bounds the imbalance they leave (1.19 mV at the input at ss_85).
+     - Two NMOS switches, gated by the latch outputs lp and ln, short the pre-amplifier outputs from the latch decision until clk falls. ``sugtrim size`` sizes them so that the imbalance they leave stays within a quarter of the residual-offset row (R3-2).
      - ``tests/test_memory.py``: ±0.6 V then ∓0.5 mV is decided right at tt and ss -40 °C, and a copy without the equalizer fails at -5 mV. The change's own review is in the next table.
    * - S-2
      - Once the equalizer and ``valid`` were drawn, the extracted comparator had -1.7 mV of offset without mismatch at tt, against -0.1 mV on the schematic. Most of it came from ``sn`` taking a detour past ``valid`` because ``sp`` was routed first.
@@ -170,3 +170,44 @@ The equalizer changes the comparator of the plan, so one fresh reading saw only 
      - medium
      - ``sugtrim size`` refers the latch by the gain at the decision, A (1 - exp(-T/τ)), and scales the pre-amplifier noise by sqrt(1 - exp(-2x)) / (1 - exp(-x)).
      - ``tests/test_equations.py::test_developed_gain_hand`` and ``test_developed_noise_factor_hand``. The noise bench with the equalizer in the netlist is not built yet. Pending: ``quantizer:spec:noise*``.
+
+Review of what landed
+---------------------
+
+A review of the landed comparator, sizing and command line ran the tests, used the commands as a new user would, re-ran parts of the sizing and simulated the schematic at several corners. The serious findings are below.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 12 26 26
+
+   * - ID
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - R3-1
+     - Reversing an "at least" or the DNL comparison of the sizing's budgets, or writing "met" for the area, left every test green.
+     - misses failures
+     - Each budget has a case just inside and just past its limit, in both senses, and each worst-corner pick is tested with unequal values in both orders. A garbled or missing figure fails the budgets.
+     - ``tests/test_size.py``. Each flip was applied to a scratch copy and failed the new tests.
+   * - R3-2
+     - The pre-amplifier settling budget read 0 ns at all 15 corners, because its tolerance (0.125 LSB times the attenuation, about 3.8 mV) was almost four times the residual-offset row, and ties kept the first corner.
+     - misses failures
+     - The equalizer's imbalance under a saturating input is held to a quarter of the residual-offset row, with the trim residual in the rest, and the worst corner is picked by value over limit. The budget was then not met (1.185 mV at ss_85), so the sizing loop widens the equalizer from 4 µm to 20 µm (0.213 mV at ss_85).
+     - ``tests/test_memory.py::test_equalized_imbalance_against_a_transient`` (1.111 mV simulated against 1.185 mV predicted at ss_85 for the 4 µm equalizer), and the memory cases on the sized comparator.
+   * - R3-3
+     - The supply estimate read 62.9 µA at fs 85 °C where a transient of the quantizer draws 163 µA to 172 µA, and the area estimate was below the drawn trimmed comparator alone.
+     - breaks prediction row
+     - ``sugtrim/estimates.py`` counts static paths and switched charge from the netlist at every corner, and the area from the drawn density of the comparator cells.
+     - ``tests/test_estimates.py``: 143.6 µA estimated against 177.1 µA simulated for the whole quantizer at fs 85 °C (0.81), and 9,781 µm² against 9,094 µm² drawn for the trimmed comparator.
+   * - R3-4
+     - ``sugtrim netlist --sizes`` with an unreadable file sized anyway, overwrote another sizes.json and exited 0.
+     - high
+     - A file that exists but cannot be read fails with its name, and nothing is written.
+     - ``tests/test_cli.py``
+   * - R3-5
+     - ``sugtrim layout`` with garbled, missing or incomplete sizes ended in a traceback, a width of 1e6 µm ran for minutes, and ``-j 0`` quietly ran 4 jobs.
+     - high
+     - Sizes are checked against bounds before drawing, each error names the file, key or value, and a job count below 1 is refused.
+     - ``tests/test_cli.py``, ``tests/test_layout.py::test_missing_sizes_fail``
+

@@ -77,3 +77,28 @@ The SAR logic (``rtl/sar_logic.v``) steps through eight phases of one clock cycl
 When ``outp`` is high, group g of the positive side goes to vrefn (``dac_p`` low) and group g of the negative side to vrefp (``dac_n`` high), which lowers the top-plate difference by 2^g LSB.
 
 ``make cosim`` runs ``rtl/sar_logic.v`` in Icarus Verilog through ngspice's d_cosim against ``build/netlist/quantizer.spice`` at tt, with the trim at code 16. A run of ``benches/cosim/run.py`` on the sources of commit e907259 converted -0.9 V, -0.1 V, +0.3 V and +1.1 V to codes 8, 29, 40 and 61, which are their ideal codes, in 891 s of ngspice. It is too slow for CI, which builds the netlist but does not run this bench. The run covers tt only, without mismatch.
+
+Supply current and area
+-----------------------
+
+``sugtrim size`` estimates the supply current at every corner from the netlist as it is drawn up (``sugtrim/estimates.py``). The comparator draws its tail, bias and trim currents, and its latch charges its nodes once a clock cycle. Each bottom-plate switch cell is held through the tracking phase in a transient, because an operating point cannot hold the bootstrap capacitor's charge. Its static current at vcm, vrefp and vrefn comes from operating points weighted by the time each state lasts in a conversion, and every net whose stored charge grows between two states draws that charge from the supply. The quantizer's own gates are counted the same way, with the switch cells' inputs as their load. The tracking phase is the largest part at fs 85 °C. The clamp MGSC charges the gate-sense node gsx in subthreshold, so gsx only reaches about 1.3 V by the end of tracking and the inverter GS1 conducts throughout, whereas its DC level with the bootstrap capacitor held at its charge is 1.58 V. A count of stored charge leaves out the short-circuit current of the gates while their inputs cross mid-supply, so the estimate reads about a fifth low against a transient.
+
+``tests/test_estimates.py`` checks the estimate at fs 85 °C, on the sizes of ``tests/cases/cells_sizes.json`` with the input at vcm, against transients over one conversion, and fails beyond 25 %:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Compared
+     - Estimate
+     - Transient
+     - Ratio
+   * - 16-unit switch cell, vrefn to vrefp
+     - 1580 fC
+     - 1971 fC
+     - 0.80
+   * - quantizer, vdd and vrefp
+     - 143.6 µA
+     - 177.1 µA
+     - 0.81
+
+The area estimate gives every MOSFET finger its drawn footprint, its width grown by 0.68 µm of gate ends and its length by 0.29 µm of contacted diffusion, times a density of 4.40. Both figures and the density come from ``comparator.gds`` and ``comparator_trim.gds`` as drawn. Each capacitor array takes an odd array of 7 by 9 slots with its ring of dummy units at the unit's side plus 2 µm, and each bootstrap capacitor its plate plus the same spacing. The trimmed comparator comes to 9781 µm² against 9094 µm² drawn, and the quantizer to about 24,900 µm².

@@ -1,16 +1,16 @@
 """Budgets at every corner"""
 
 import math
+import tempfile
 
 from sugtrim import equations as eq
+from sugtrim import estimates
 from sugtrim.equations import SizingError
 from sugtrim.kit import mim_parameters
 from sugtrim.sizing_op import input_levels
 
 REFERENCE_CORNER = "tt_27"
-
-# Roles that the comparator netlist places twice, once a side
-PAIRED_ROLES = {"input", "kickback", "load_diode", "load_cross", "latch_input", "latch_cross_p", "latch_cross_n"}
+SUPPLY_JOBS = 2
 
 
 # device sigmas and DAC units
@@ -30,13 +30,35 @@ def dac_units(spec):
     return 2 ** (spec.bits - 1)
 
 
+# pre-amplifier at one operating point
+
+def preamp_gain(point):
+    """Differential gain from the transconductances and output conductances of the operating point."""
+    g_out = point["mip_gds"] + point["mdp_gds"] + point["mxp_gds"]
+    return eq.preamp_gain(point["mip_gm"], point["mdp_gm"], point["mxp_gm"], g_out)
+
+
+def equalizer_imbalance(point):
+    """Input-referred imbalance (V) that the equalizer leaves under a saturating input, at most the linear range."""
+    tail = point["mt_id"]
+    return min(eq.linear_range(tail, point["mip_gm"]), eq.equalized_imbalance(tail, point["ron_eq"], preamp_gain(point)))
+
+
 # equations at every corner
 
-def evaluate(spec, matching, sizes, points, choices):
-    """Every budget at every corner, from the operating points at these sizes."""
+def evaluate(spec, matching, sizes, points, choices, supply=None):
+    """Every budget at every corner, from the operating points at these sizes.
+
+    supply is the switch cells' and logic's supply estimate of every corner
+    from estimates.run_supply. None runs it in a temporary folder, and False
+    leaves the supply current out of the rows.
+    """
     comparator, trim, dac = sizes["comparator"], sizes["trim"], sizes["dac"]
     if REFERENCE_CORNER not in points:
         raise SizingError(f"no operating point at {REFERENCE_CORNER}")
+    if supply is None:
+        with tempfile.TemporaryDirectory(prefix="sugtrim_supply_") as folder:
+            supply = estimates.run_supply(spec, sizes, folder, SUPPLY_JOBS)
     sigma = comparator_sigmas(matching, comparator)
     units = dac_units(spec)
     bits = spec.trim_bits
@@ -65,8 +87,7 @@ def evaluate(spec, matching, sizes, points, choices):
         # pre-amplifier
         gm_in, tail = point["mip_gm"], point["mt_id"]
         gm_d, gm_x = point["mdp_gm"], point["mxp_gm"]
-        g_out = point["mip_gds"] + point["mdp_gds"] + point["mxp_gds"]
-        gain = eq.preamp_gain(gm_in, gm_d, gm_x, g_out)
+        gain = preamp_gain(point)
         tau = 1 / (2 * math.pi * point["pre_f3db"])
 
         # The DAC moves when the latch decides and settles while the equalizer holds the
@@ -103,11 +124,10 @@ def evaluate(spec, matching, sizes, points, choices):
                    cu_attenuation_ff=eq.unit_cap_for_attenuation(c_top, units, choices["attenuation_min"]).value * 1e15,
                    noise_lsb=noise / (lsb * share))
 
-        # pre-amplifier settling
-        error = choices["settle_error_lsb"] * lsb * share
-        start = min(eq.linear_range(tail, gm_in), eq.equalized_imbalance(tail, point["ron_eq"], gain))
-        settle = eq.preamp_settling_time(tau, start, error)
-        row.update(settle_pre_ns=settle * 1e9, settle_pre_max_ns=half_cycle * 1e9, equalized_mv=start * 1e3)
+        # equalizer imbalance
+        equalized_max = choices["imbalance_share"] * spec.residual_offset_max_mv * 1e-3
+        row.update(equalized_mv=equalizer_imbalance(point) * 1e3, r_eq_ohm=point["ron_eq"],
+                   r_eq_need_ohm=equalized_max * gain / (tail / 2), equalized_max_mv=equalized_max * 1e3)
 
         # trim
         unit_current = point["mtup0_id"]
@@ -126,6 +146,7 @@ def evaluate(spec, matching, sizes, points, choices):
                    local_step_mv=local * 1e3, residual_mv=residual * 1e3, unit_low_na=low * 1e9, unit_high_na=high * 1e9,
                    cell_area_um2=eq.cell_area_for_sigma(unit_gm / unit_current, trim_a_vt,
                                                         spec.trim_cell_sigma_max_pct / 100).value)
+        row["residual_shared_mv"] = row["residual_mv"] + row["equalized_max_mv"]
 
         # switches
         resistances = [point[f"ron_in{index}"] for index in range(len(levels))]
@@ -143,15 +164,15 @@ def evaluate(spec, matching, sizes, points, choices):
         row["r_dac_need_kohm"] = eq.resistance_for_settling(dac_time, n_tau, cu).value * 1e-3
 
         # supply current
-        rate = spec.rate_msps * 1e6
-        unit_gates = point["gate_input"] + point["gate_vcm"] + max(point["gate_vrefp"], point["gate_vrefn"])
-        per_side = units * unit_gates + point["gate_top"]
-        drivers = eq.dynamic_current(2 * per_side, corner.vdd, rate)
-        bootstrap = eq.dynamic_current(2 * units * choices["boot_cap_ratio"] * point["gate_input"], corner.vdd, rate)
-        latch_current = eq.dynamic_current(point["latch_c"], corner.vdd, clock)
-        trim_current = sum(trim["cells"]) * unit_current
-        row.update(supply_ua=(tail + spec.ibias_ua * 1e-6 + trim_current + latch_current + drivers + bootstrap) * 1e6,
-                   trim_ua=trim_current * 1e6, latch_ua=latch_current * 1e6, drivers_ua=(drivers + bootstrap) * 1e6)
+        if supply is not False:
+            if corner.name not in supply:
+                raise SizingError(f"no supply estimate at {corner.name}")
+            parts = dict(estimates.comparator_current(spec, corner, point, trim), **supply[corner.name])
+            missing = [part for part in estimates.SUPPLY_PARTS if part not in parts]
+            if missing:
+                raise SizingError(f"{corner.name}: the supply estimate has no {', '.join(missing)}")
+            row.update({f"{part}_ua": parts[part] * 1e6 for part in estimates.SUPPLY_PARTS})
+            row["supply_ua"] = sum(parts[part] for part in estimates.SUPPLY_PARTS) * 1e6
         rows[corner.name] = row
 
     # corner-free figures
@@ -160,27 +181,18 @@ def evaluate(spec, matching, sizes, points, choices):
     common = {
         "unit_sigma_pct": unit_sigma,
         "dnl_sigma_lsb": eq.dnl_sigma(unit_sigma, units - 1, choices["lsb_per_unit"]),
-        "area_um2": area_estimate(sizes, choices),
+        "area_um2": area_estimate(spec, sizes, choices),
         "sigma_mv": sigma,
     }
     return rows, common
 
 
-def area_estimate(sizes, choices):
-    """Analog area (um2): both unit arrays, and every MOSFET row grown by the routing factor."""
-    units = sizes["dac"]["units_per_side"]
-    cells = sizes["trim"]["cells"]
-
-    def rows_area(size, count=1):
-        return count * eq.mos_area(size["w"], size["l"], size["nf"], choices["mos_width_extra_um"],
-                                   choices["mos_length_extra_um"])
-
-    devices = sum(rows_area(size, 2 if role in PAIRED_ROLES else 1) for role, size in sizes["comparator"].items())
-    trim = rows_area(sizes["trim"]["unit"], (sum(cells) + sizes["trim"]["cal_units"]) * sizes["trim"]["unit"]["series"]) \
-        + rows_area(sizes["trim"]["steer"], 2 * len(cells) + 1)
-    switches = sum(rows_area(size, 2 * (units if size["per"] == "unit" else 1)) for size in sizes["switches"].values())
-    arrays = 2 * eq.array_area(units, sizes["dac"]["unit"]["w"], choices["mim_spacing_um"])
-    return arrays + choices["routing_factor"] * (devices + trim + switches)
+def area_estimate(spec, sizes, choices):
+    """Analog area (um2) of the quantizer as its netlist is drawn up: every device at the drawn density, the bootstrap
+    capacitors with their spacing, and both unit arrays with their dummy rings."""
+    library = estimates.quantizer_library(spec, sizes)
+    cells = [cell for name, cell in library.items() if name != estimates.GLUE]
+    return estimates.cell_area(cells, estimates.TOP, choices)
 
 
 # budgets
@@ -195,12 +207,23 @@ def budgets(spec, rows, common, choices):
     """Every budget at its worst corner: name, corner, value, limit, unit, at_most, met, margin."""
     found = []
 
+    def figures(key):
+        try:
+            values = {corner: float(row[key]) for corner, row in rows.items()}
+        except (KeyError, TypeError, ValueError):
+            raise SizingError(f"budgets: {key} is missing or not a number at some corner") from None
+        garbled = [corner for corner, value in values.items() if not math.isfinite(value)]
+        if garbled:
+            raise SizingError(f"budgets: {key} is {values[garbled[0]]} at {garbled[0]}")
+        return values
+
     def add(name, key, limit, unit, at_most=True, scale=1.0, limit_key=None):
-        values = {corner: row[key] * scale for corner, row in rows.items()}
+        values = {corner: value * scale for corner, value in figures(key).items()}
         if limit_key:
-            ratios = {corner: row[key] / row[limit_key] for corner, row in rows.items()}
+            limits = figures(limit_key)
+            ratios = {corner: values[corner] / limits[corner] for corner in rows}
             corner, _ = eq.worst(ratios, greatest=at_most)
-            value, limit = values[corner], rows[corner][limit_key] * scale
+            value, limit = values[corner], limits[corner] * scale
         else:
             corner, value = eq.worst(values, greatest=at_most)
         met = value <= limit if at_most else value >= limit
@@ -211,9 +234,10 @@ def budgets(spec, rows, common, choices):
     add(f"trim range against {choices['range_sigmas']:g} offset sigmas", "range_mv", None, "mV", at_most=False,
         limit_key="range_need_mv")
     add("trim residual", "residual_mv", spec.residual_offset_max_mv, "mV")
+    add("trim residual plus the imbalance limit", "residual_shared_mv", spec.residual_offset_max_mv, "mV")
     add("trim cell sigma", "cell_sigma_pct", spec.trim_cell_sigma_max_pct, "%")
     add("comparator noise", "noise_mv", spec.noise_rms_max_mv, "mV")
-    add("pre-amplifier settling in half a clock cycle", "settle_pre_ns", None, "ns", limit_key="settle_pre_max_ns")
+    add("equalizer imbalance under a saturating input", "equalized_mv", None, "mV", limit_key="equalized_max_mv")
     add("kT/C noise", "ktc_mv", None, "mV", limit_key="ktc_max_mv")
     add("attenuation by the top-plate parasitic", "attenuation", choices["attenuation_min"], "", at_most=False)
     add(f"tracking, {choices['settling_time_constants']:g} time constants", "settle_track_ns", None, "ns",

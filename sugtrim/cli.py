@@ -117,15 +117,12 @@ def fit(args):
          argument("--out", default="build/gds", help="output folder"))
 def layout(args):
     from sugtrim import build
-    from sugtrim.layout import comparator as drawing
-    from sugtrim.netlist.comparator import comparator
-    from sugtrim.netlist.trim import trimmed_comparator
-    sizes = build.load_sizes(args.sizes)
-    if args.cell == "comparator_trim":
-        cell = trimmed_comparator(sizes["comparator"], sizes["trim"])
-    else:
-        cell = comparator(sizes["comparator"])
-    path = drawing.write(cell, f"{args.out}/{args.cell}.gds")
+    from sugtrim.equations import SizingError
+    try:
+        path, cell = build.layout_step(args.cell, args.sizes, args.out)
+    except SizingError as error:
+        print(f"sugtrim layout: {error}", file=sys.stderr)
+        return 1
     print(f"wrote {path} ({len(cell.elements)} devices)")
     return 0
 
@@ -159,6 +156,13 @@ def parser():
 
 def main(argv=None):
     args = parser().parse_args(argv)
+
+    # refuse a job count below one, which would otherwise fall back to the default
+    jobs = getattr(args, "jobs", None)
+    if jobs is not None and jobs < 1:
+        print(f"sugtrim {args.command}: -j {jobs}: expected at least 1 job at a time", file=sys.stderr)
+        return 1
+
     try:
         return args.handler(args)
     except (spec.SpecError, SpiceError) as error:

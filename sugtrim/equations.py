@@ -378,12 +378,6 @@ def developed_noise_factor(tau, time):
     return math.sqrt(1 - math.exp(-2 * x)) / (1 - math.exp(-x))
 
 
-def preamp_settling_time(tau, v_linear, error):
-    """Time (s) for the pre-amplifier to forget a previous input at the edge of its linear range, down to error (V)."""
-    _require(tau > 0 and v_linear > 0 and error > 0, "preamp_settling_time: inputs must be positive")
-    return tau * math.log(max(v_linear / error, 1.0))
-
-
 # tracking linearity
 
 def tracking_hd3(voltages, resistances, c_unit, frequency, amplitude, vcm, points=64, degree=4):
@@ -444,3 +438,54 @@ def worst(values, greatest=True):
     pick = max if greatest else min
     key = pick(values, key=lambda name: values[name])
     return key, values[key]
+
+
+def state_charge(current, time):
+    """Charge (C) that a static current (A) draws over the time (s) a state lasts."""
+    _require(math.isfinite(current) and current >= 0 and time >= 0,
+             f"state_charge: current must be a positive number and time not negative (got {current}, {time})")
+    return current * time
+
+
+def switched_charge(before, after):
+    """Supply charge (C) of going from one state to the next: every net whose stored charge grows draws it from the supply.
+
+    before and after map the same nets to the charge (C) they hold in each state.
+    """
+    _require(set(before) == set(after),
+             f"switched_charge: the states hold different nets ({', '.join(sorted(set(before) ^ set(after)))})")
+    _require(all(math.isfinite(value) for value in list(before.values()) + list(after.values())),
+             "switched_charge: charges must be numbers")
+    return sum(max(0.0, after[net] - before[net]) for net in before)
+
+
+def group_state_times(decision, tracking_cycles, comparing_cycles, period):
+    """(tracking, at vcm, at a reference) in s of a group that moves on `decision`.
+
+    Decision k is taken half a cycle into the k-th comparing cycle, and the
+    group then holds its reference until tracking starts again.
+    """
+    _require(tracking_cycles > 0 and period > 0, "group_state_times: tracking cycles and period must be positive")
+    _require(1 <= decision <= comparing_cycles,
+             f"group_state_times: decision {decision} is not among {comparing_cycles} comparing cycles")
+    at_vcm = (decision - 0.5) * period
+    return tracking_cycles * period, at_vcm, comparing_cycles * period - at_vcm
+
+
+def reference_charge(c_plate, vrefp, vcm, share=0.5):
+    """Charge (C) a conversion draws from vrefp for a bottom plate that moves from vcm to vrefp `share` of the time."""
+    _require(c_plate >= 0 and vrefp > vcm and 0 <= share <= 1, "reference_charge: bad input")
+    return share * c_plate * (vrefp - vcm)
+
+
+def mim_area(w, l, spacing):
+    """Area (um2) of one MiM capacitor w x l (um) with its share of the spacing to its neighbours."""
+    _require(w > 0 and l > 0 and spacing >= 0, "mim_area: w and l must be positive, spacing not negative")
+    return (w + spacing) * (l + spacing)
+
+
+def drawn_density(drawn, footprints):
+    """Drawn area over summed device footprints, the geometric mean over cells; both map cell -> um2."""
+    _require(len(drawn) > 0 and set(drawn) == set(footprints), "drawn_density: need the same cells in both")
+    _require(all(drawn[name] > 0 and footprints[name] > 0 for name in drawn), "drawn_density: areas must be positive")
+    return math.exp(sum(math.log(drawn[name] / footprints[name]) for name in drawn) / len(drawn))

@@ -116,27 +116,29 @@ def report(spec, spec_path, fit_path, command, sizes, rows, common, decisions, p
               f"{choices['range_sigmas'] * offset[1]:.2f} mV of a trim range that is {rows[range_row]['range_mv']:.2f} mV at its "
               f"narrowest ({range_row}). The comparator noise of {noise[1]:.3f} mV ({noise[0]}) is {noise_lsb:.4f} of an LSB "
               f"at the comparator input at its worst ({noise_lsb_corner}), where an LSB is {lsb_mv:g} mV times the attenuation.", ""]
-    equalized_corner, equalized = worst_row["equalized_mv"]
+    by_key = {item.get("key"): item for item in found}
+    imbalance, shared = by_key["equalized_mv"], by_key["residual_shared_mv"]
+    residual_row = rows[shared["corner"]]
     lines += [f"While the latch holds its decision, the equalizer shorts the pre-amplifier outputs. The imbalance it leaves "
-              f"under a saturating input is at most {equalized:.3f} mV at the input ({equalized_corner}), so the next "
-              f"evaluation starts from balance and the pre-amplifier keeps almost no memory of the previous decision.", ""]
+              f"under a saturating input is {imbalance['value']:.3f} mV at the input at {imbalance['corner']}, against "
+              f"{imbalance['limit']:.3f} mV, which is {choices['imbalance_share']:g} of the "
+              f"{spec.residual_offset_max_mv:g} mV residual offset. The trim residual of {residual_row['residual_mv']:.3f} mV "
+              f"({shared['corner']}) and that share add up to {shared['value']:.3f} mV.", ""]
+    if not imbalance["met"]:
+        resistance = rows[imbalance["corner"]]["r_eq_ohm"]
+        lines += [f"The imbalance follows the equalizer's on-resistance, so at {imbalance['corner']} its {resistance:.0f} ohm "
+                  f"would have to fall to about {resistance * imbalance['limit'] / imbalance['value']:.0f} ohm.", ""]
     open_items = [item["name"] for item in found if not item["met"]]
     if open_items:
         lines += ["Not met: " + ", ".join(open_items) + ".", ""]
-    if any(item["name"].startswith("pre-amplifier settling") and not item["met"] for item in found):
-        corner, tau = worst_row["tau_pre_ns"]
-        row = rows[corner]
-        lines += [f"The pre-amplifier's output pole is {tau:.2f} ns at {corner}, so half a clock cycle holds "
-                  f"{row['settle_pre_max_ns'] / tau:.1f} time constants. Forgetting a previous input at the edge of the linear "
-                  f"range down to {choices['settle_error_lsb']:g} LSB at the comparator takes {row['settle_pre_ns'] / tau:.1f}.", ""]
 
     # corners
     lines += ["## Corners", "", "Comparator, from the operating point with clk low and both inputs at vcm. The gain at the "
               "decision is the gain reached in half a clock cycle from balance, which refers the latch's offset and noise:", ""]
     lines += _table(["Corner", "Tail (uA)", "gm in (mS)", "gm/I (1/V)", "Gain (gm)", "Gain (AC)", "Gain at decision", "Pole (ns)",
-                     "Settling (ns)", "Offset (mV)", "Noise (mV)", "Voted (mV)"],
+                     "Imbalance (mV)", "Offset (mV)", "Noise (mV)", "Voted (mV)"],
                     [[name, f"{row['tail_ua']:.2f}", f"{row['gm_in_ms']:.3f}", f"{row['gm_over_i']:.1f}", f"{row['gain']:.2f}",
-                      f"{row['gain_ac']:.2f}", f"{row['gain_developed']:.2f}", f"{row['tau_pre_ns']:.2f}", f"{row['settle_pre_ns']:.1f}",
+                      f"{row['gain_ac']:.2f}", f"{row['gain_developed']:.2f}", f"{row['tau_pre_ns']:.2f}", f"{row['equalized_mv']:.3f}",
                       f"{row['offset_mv']:.3f}",
                       f"{row['noise_mv']:.3f}", f"{row['voted_noise_mv']:.3f}"] for name, row in rows.items()]) + [""]
     lines += ["Trim, with the unit current simulated on a pre-amplifier output:", ""]
@@ -151,10 +153,16 @@ def report(spec, spec_path, fit_path, command, sizes, rows, common, decisions, p
                     [[name, f"{row['c_top_ff']:.1f}", f"{row['attenuation']:.3f}", f"{row['ktc_mv']:.3f}", f"{row['r_in_kohm']:.2f}",
                       f"{row['r_top_kohm']:.2f}", f"{row['r_vcm_kohm']:.2f}", f"{row['r_vrefp_kohm']:.2f}", f"{row['r_vrefn_kohm']:.2f}",
                       f"{row['settle_track_ns']:.2f}", f"{row['hd3_dbc']:.1f}"] for name, row in rows.items()]) + [""]
-    lines += ["Supply current estimate:", ""]
-    lines += _table(["Corner", "Total (uA)", "Tail (uA)", "Trim (uA)", "Latch (uA)", "Drivers and bootstrap (uA)"],
-                    [[name, f"{row['supply_ua']:.1f}", f"{row['tail_ua']:.1f}", f"{row['trim_ua']:.2f}", f"{row['latch_ua']:.2f}",
-                      f"{row['drivers_ua']:.2f}"] for name, row in rows.items()]) + [""]
+    lines += ["Supply current estimate. The tail, the bias and the trim cells draw a static current, and the latch charges "
+              "its nodes every clock cycle. The switch cells' current while tracking comes from a transient of the tracking "
+              "phase, their static current from an operating point of each later state weighted by its time, and their "
+              "edges from the charge that each rising net stores. Logic is the quantizer's own gates with the switch cells' "
+              "inputs as their load, and vrefp is the DAC's draw on the reference:", ""]
+    lines += _table(["Corner", "Total (uA)", "Tail (uA)", "Bias (uA)", "Trim (uA)", "Latch (uA)", "Tracking (uA)", "Static (uA)",
+                     "Edges (uA)", "Logic (uA)", "vrefp (uA)"],
+                    [[name, f"{row['supply_ua']:.1f}", f"{row['tail_ua']:.1f}", f"{row['bias_ua']:.1f}", f"{row['trim_ua']:.2f}",
+                      f"{row['latch_ua']:.2f}", f"{row['tracking_ua']:.1f}", f"{row['static_ua']:.2f}", f"{row['switched_ua']:.1f}",
+                      f"{row['logic_ua']:.2f}", f"{row['references_ua']:.2f}"] for name, row in rows.items()]) + [""]
 
     # choices
     lines += ["## Design choices", "",

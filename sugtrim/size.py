@@ -7,7 +7,7 @@ import math
 import os
 from pathlib import Path
 
-from sugtrim import budgets, report
+from sugtrim import budgets, estimates, report
 from sugtrim import equations as eq
 from sugtrim.budgets import REFERENCE_CORNER, comparator_sigmas, dac_units
 from sugtrim.equations import SizingError
@@ -40,7 +40,7 @@ CHOICES = {
     "preamp_output_ff": 40.0,
     "latch_node_ff": 15.0,
     "finger_step_um": 0.5,
-    "settle_error_lsb": 0.125,    # memory of the previous decision at the latch, in LSB at the comparator
+    "imbalance_share": 0.25,      # share of the residual offset left to the equalizer's imbalance
     "equalizer_level_v": 0.65,    # source of the equalizer probe, above the pre-amplifier output at any corner
     # capacitor DAC
     "lsb_per_unit": 0.5,          # one unit on one side moves the threshold by half an LSB
@@ -70,9 +70,9 @@ CHOICES = {
     "switch_samples": 13,
     # supply and area
     "boot_cap_ratio": 10.0,       # bootstrap capacitor over the gate it drives
-    "mos_width_extra_um": 1.0,
-    "mos_length_extra_um": 0.6,
-    "routing_factor": 2.0,
+    "mos_width_extra_um": 0.68,   # poly past the diffusion at both ends of a drawn finger
+    "mos_length_extra_um": 0.29,  # contacted diffusion between two drawn fingers
+    "mos_drawn_density": 4.40,    # drawn area over device footprints, comparator and comparator_trim as drawn
     "mim_spacing_um": 2.0,
     "passes_max": 8,
 }
@@ -183,8 +183,8 @@ def size_comparator(spec, matching, choices=None):
     for role, size in FIXED.items():
         if size is not None:
             sizes[role] = dict(size, reason="latch and logic: minimum length, even fingers in pairs")
-    sizes["equalizer"]["reason"] = ("memory: the imbalance left while xp and xn are shorted, half the tail "
-                                    "current through the on-resistance, stays below the settling error")
+    sizes["equalizer"]["reason"] = ("memory: fixed size, the imbalance left while xp and xn are shorted, half the tail "
+                                    "current through the on-resistance, is checked against its share of the residual offset")
 
     # budget at tt from the estimate
     gm_diode_sized = g_load / (1 + cross_w / diode_w)
@@ -223,12 +223,13 @@ class Plan:
     vrefp_w: float
     vrefn_w: float
     top_w: float
+    equalizer_w: float
 
 
 def start_plan(choices):
     width = choices["switch_min_w_um"]
     return Plan(choices["trim_start_w_um"], choices["trim_start_l_um"], CAPM_WIDTH_UM,
-                width, width, width, width, width)
+                width, width, width, width, width, FIXED["equalizer"]["w"])
 
 
 def _stack(length, choices):
@@ -254,6 +255,12 @@ def build_sizes(spec, matching, plan, choices, reasons=None):
     def switch(width, per, reason):
         total, count = _fingers(width, choices["switch_finger_max_um"], choices["finger_step_um"])
         return {"w": total, "l": length, "nf": count, "per": per, "reason": reason}
+
+    # equalizer in an even number of fingers
+    fingers = 2 * math.ceil(plan.equalizer_w / (2 * choices["switch_finger_max_um"]) - 1e-9)
+    comparator["equalizer"] = {"w": round(fingers * eq.round_up(plan.equalizer_w / fingers, choices["finger_step_um"]), 9),
+                               "l": FIXED["equalizer"]["l"], "nf": fingers,
+                               "reason": reasons.get("equalizer", comparator["equalizer"]["reason"])}
 
     return {
         "comparator": comparator,
@@ -351,8 +358,9 @@ def choose(spec, matching, plan, rows, choices):
     vcm_w = grow("vcm", plan.vcm_w, "r_vcm_kohm", "r_dac_need_kohm")
     vrefp_w = grow("vrefp", plan.vrefp_w, "r_vrefp_kohm", "r_dac_need_kohm")
     vrefn_w = grow("vrefn", plan.vrefn_w, "r_vrefn_kohm", "r_dac_need_kohm")
+    equalizer_w = grow("equalizer", plan.equalizer_w, "r_eq_ohm", "r_eq_need_ohm")
 
-    new = Plan(trim_w, trim_l, cu_side, input_w, vcm_w, vrefp_w, vrefn_w, top_w)
+    new = Plan(trim_w, trim_l, cu_side, input_w, vcm_w, vrefp_w, vrefn_w, top_w, equalizer_w)
     return new, decisions
 
 
@@ -368,6 +376,8 @@ def reasons_from(plan, decisions, choices):
         "input": f"bootstrapped NMOS, third harmonic {decisions['input']['hd3_dbc']:.1f} dBc at {decisions['input']['corner']}"
                  + (", minimum width" if plan.input_w <= choices["switch_min_w_um"] else ""),
         "top": f"tracking in {choices['settling_time_constants']:g} time constants at {decisions['top']['corner']}",
+        "equalizer": f"memory: the imbalance left while xp and xn are shorted, half the tail current through the "
+                     f"on-resistance, within {choices['imbalance_share']:g} of the residual offset at {decisions['equalizer']['corner']}",
     }
     for name in ("vcm", "vrefp", "vrefn"):
         width = getattr(plan, f"{name}_w")
@@ -388,12 +398,17 @@ def size_quantizer(spec, matching, out_dir=OUT_DIR, jobs=1, choices=None, log=pr
     for number in range(1, int(choices["passes_max"]) + 1):
         sizes = build_sizes(spec, matching, plan, choices)
         points = run_ops(spec, sizes, choices, out / "op" / f"pass{number}", jobs)
-        rows, common = budgets.evaluate(spec, matching, sizes, points, choices)
+        rows, common = budgets.evaluate(spec, matching, sizes, points, choices, supply=False)
         new, decisions = choose(spec, matching, plan, rows, choices)
         changed = [field.name for field in dataclasses.fields(Plan) if getattr(new, field.name) != getattr(plan, field.name)]
         log(f"size: pass {number}: " + ("no size changed" if not changed else "changed " + ", ".join(changed)))
         if not changed:
             sizes = build_sizes(spec, matching, plan, choices, reasons_from(plan, decisions, choices))
+
+            # estimate the supply once, on the settled sizes
+            log(f"size: supply estimate at {len(spec.corners)} corners")
+            supply = estimates.run_supply(spec, sizes, out / "supply", jobs)
+            rows, common = budgets.evaluate(spec, matching, sizes, points, choices, supply)
             return sizes, rows, common, decisions, number
         plan = new
     raise SizingError(f"sizes still changing after {int(choices['passes_max'])} passes")

@@ -167,6 +167,75 @@ def run_corner(spec, corner, sizes, choices, folder):
     return read_point(figures, names, f"{corner.name} ({folder / 'run.log'})")
 
 
+# equalizer imbalance in a transient
+
+IMBALANCE_FIGURES = [f"{name}_{cycle}" for cycle in ("first", "second") for name in ("diff", "lp", "ln")]
+
+
+def imbalance_deck(spec, corner, subckt_path, swing_v=None):
+    """Two clock cycles of the sizing cell: a saturating input of one sign, then of the other, each held while the equalizer shorts the outputs."""
+    swing = (spec.vrefp_v - spec.vrefn_v) / 2 if swing_v is None else swing_v
+    period = 1e3 / spec.clock_mhz
+    vdd, vcm = corner.vdd, spec.vcm_v
+    flip = 1.1 * period
+    lines = [f"equalizer imbalance at {corner.name}, written by sugtrim size",
+             spice.corner_header(spec, corner.process, corner.temp).rstrip(),
+             f".include {Path(subckt_path).resolve()}",
+             "",
+             "* supplies, bias, clk high in the second half of each cycle, the input flipped while clk is low",
+             f"Vdd vdd 0 {vdd:g}", "Vss vss 0 0", f"Vcm vcm 0 {vcm:g}",
+             f"Ibias vdd ibias {spec.ibias_ua:g}u",
+             f"Vclk clk 0 pulse(0 {vdd:g} {period / 2:g}n 50p 50p {period / 2 - 0.05:g}n {period:g}n)",
+             f"Vip vinp 0 pwl(0 {vcm + swing / 2:g} {flip:g}n {vcm + swing / 2:g} {flip + 0.1:g}n {vcm - swing / 2:g})",
+             f"Vin vinn 0 pwl(0 {vcm - swing / 2:g} {flip:g}n {vcm - swing / 2:g} {flip + 0.1:g}n {vcm + swing / 2:g})",
+             f"Xdut vinp vinn vcm ibias clk outp outn valid vdd vss {SIZING_CELL}",
+             ""]
+
+    # each cycle's figures just before clk falls
+    control = [".control", "set num_threads=1", f"tran 10p {2 * period:g}n 0 20p", "let diff = v(xdut.xp) - v(xdut.xn)"]
+    for cycle, end in (("first", period), ("second", 2 * period)):
+        for name, vector in (("diff", "diff"), ("lp", "v(xdut.lp)"), ("ln", "v(xdut.ln)")):
+            control.append(f"meas tran {name}_{cycle} find {vector} at={end - 0.02 * period:g}n")
+    control += [".endc", ".end"]
+    return "\n".join(lines + control) + "\n"
+
+
+def read_imbalance(figures, vdd, where):
+    """Output differences (V) of both cycles, positive input first, once each shows a decided latch of its own sign."""
+    missing = [name for name in IMBALANCE_FIGURES if name not in figures]
+    if missing:
+        raise SizingError(f"{where}: {', '.join(missing)} not printed")
+    differences = []
+    for cycle, high in (("first", "lp"), ("second", "ln")):
+        low = "ln" if high == "lp" else "lp"
+        values = {name: figures[f"{name}_{cycle}"] for name in ("diff", "lp", "ln")}
+        if not all(math.isfinite(value) for value in values.values()):
+            raise SizingError(f"{where}: {cycle} cycle has a figure that is not a number: {values}")
+
+        # A positive input pulls xp down and raises lp, so the equalizer holds xp below xn.
+        if not (values[high] > 0.9 * vdd and values[low] < 0.1 * vdd):
+            raise SizingError(f"{where}: the latch did not decide {high} in the {cycle} cycle "
+                              f"(lp {values['lp']:.3f} V, ln {values['ln']:.3f} V), so the equalizer was not on")
+        sign = -1 if high == "lp" else 1
+        if values["diff"] * sign <= 0:
+            raise SizingError(f"{where}: xp - xn is {values['diff'] * 1e3:.3f} mV in the {cycle} cycle, of the wrong sign")
+        differences.append(abs(values["diff"]))
+    return differences
+
+
+def run_imbalance(spec, corner, sizes, folder, swing_v=None):
+    """Output differences (V) that the equalizer leaves at one corner, from ngspice, positive input first."""
+    folder = Path(folder)
+    folder.mkdir(parents=True, exist_ok=True)
+    subckt = folder / f"{SIZING_CELL}.spice"
+    write_spice(sizing_cell(sizes), subckt, generator="sugtrim size")
+    try:
+        figures = spice.run(imbalance_deck(spec, corner, subckt, swing_v), folder)
+    except SpiceError as error:
+        raise SizingError(f"{corner.name}: {error}") from None
+    return read_imbalance(figures, corner.vdd, f"{corner.name} ({folder / 'run.log'})")
+
+
 def run_ops(spec, sizes, choices, folder, jobs):
     """Operating points of every corner, one ngspice a folder, `jobs` at a time."""
     folder = Path(folder)

@@ -5,6 +5,7 @@ from __future__ import annotations
 import dataclasses
 import math
 import os
+import re
 from dataclasses import dataclass, field
 from pathlib import Path
 
@@ -14,6 +15,16 @@ PROCESSES = ("tt", "ss", "ff", "sf", "fs")
 CORNER_TEMPS = (-40, 27, 85)
 DEFAULT_PDK_ROOT = "/opt/pdk"
 MODEL_LIB = Path("libs.tech", "combined", "sky130.lib.spice")
+
+# Quantizer that the generators build
+BITS = 6
+TRIM_BITS = 5
+TRACKING_CYCLES = 2
+VOTES_MAX = 15
+IDEAL_SNDR_DB = round(6.02 * BITS + 1.76, 2)
+
+# Exponents that YAML 1.1 reads as text: no decimal point or no sign on the power
+EXPONENT = re.compile(r"([-+]?)(\d*)(?:\.(\d*))?[eE]([-+]?)(\d+)")
 
 
 class SpecError(ValueError):
@@ -44,8 +55,22 @@ CHECKS = {
 }
 
 
-def _number(check="positive"):
-    return field(metadata={"check": check})
+@dataclass(frozen=True)
+class Bounds:
+    """The range a designer would accept for a field, with the unit and why where it is not obvious."""
+
+    low: float
+    high: float
+    unit: str = ""
+    reason: str = ""
+
+
+def _number(check, low, high, unit="", reason=""):
+    return field(metadata={"check": check, "bounds": Bounds(low, high, unit, reason)})
+
+
+def _fixed(value, reason):
+    return field(metadata={"check": "positive", "fixed": (value, reason)})
 
 
 @dataclass(frozen=True)
@@ -61,34 +86,35 @@ class Spec:
     design: str
     kit: str
 
-    vdd_v: float = _number()
-    vrefp_v: float = _number()
-    vrefn_v: float = _number("nonnegative")
-    vcm_v: float = _number()
-    vref_v: float = _number()
-    fs_vppd: float = _number()
-    bits: int = _number()
+    vdd_v: float = _number("positive", 1.62, 1.98, "V", "the kit's 1.8 V devices within 10 %")
+    vrefp_v: float = _number("positive", 0.9, 1.98, "V")
+    vrefn_v: float = _number("nonnegative", 0.0, 0.9, "V")
+    vcm_v: float = _number("positive", 0.6, 1.2, "V", "headroom of the NMOS input pair and its PMOS loads")
+    vref_v: float = _number("positive", 0.2, 1.98, "V")
+    fs_vppd: float = _number("positive", 0.4, 3.96, "V")
+    bits: int = _fixed(BITS, f"the SAR logic and the capacitor DAC (32 units a side) are built for exactly {BITS} bits")
 
-    rate_msps: float = _number()
-    clock_mhz: float = _number()
-    conversion_cycles: int = _number()
-    tracking_cycles: int = _number()
-    comparing_cycles: int = _number()
-    ibias_ua: float = _number()
+    rate_msps: float = _number("positive", 0.1, 25.0, "MS/s")
+    clock_mhz: float = _number("positive", 0.8, 200.0, "MHz")
+    # Leave the cycle counts to the agreements with the fixed bits and tracking_cycles
+    conversion_cycles: int = field(metadata={"check": "positive"})
+    tracking_cycles: int = _fixed(TRACKING_CYCLES, f"the SAR logic tracks for exactly {TRACKING_CYCLES} of its 8 phases")
+    comparing_cycles: int = field(metadata={"check": "positive"})
+    ibias_ua: float = _number("positive", 1.0, 100.0, "uA")
 
-    offset_sigma_max_mv: float = _number()
-    residual_offset_max_mv: float = _number()
-    noise_rms_max_mv: float = _number()
-    trim_bits: int = _number()
-    votes: int = _number("odd")
-    dnl_max_lsb: float = _number()
-    inl_max_lsb: float = _number()
-    sndr_min_db: float = _number()
-    supply_current_max_ua: float = _number()
-    area_max_um2: float = _number()
-    tracking_hd3_max_dbc: float = _number("negative")
-    dac_unit_sigma_max_pct: float = _number()
-    trim_cell_sigma_max_pct: float = _number()
+    offset_sigma_max_mv: float = _number("positive", 0.5, 10.0, "mV")
+    residual_offset_max_mv: float = _number("positive", 0.1, 10.0, "mV")
+    noise_rms_max_mv: float = _number("positive", 0.05, 10.0, "mV")
+    trim_bits: int = _fixed(TRIM_BITS, f"the trim cells and the calibration logic are built for exactly {TRIM_BITS} bits")
+    votes: int = _number("odd", 1, VOTES_MAX, "", "the calibration logic counts votes in 4 bits")
+    dnl_max_lsb: float = _number("positive", 0.01, 1.0, "LSB")
+    inl_max_lsb: float = _number("positive", 0.01, 2.0, "LSB")
+    sndr_min_db: float = _number("positive", 10.0, IDEAL_SNDR_DB, "dB", f"{IDEAL_SNDR_DB:g} dB is the ideal {BITS}-bit quantizer's")
+    supply_current_max_ua: float = _number("positive", 1.0, 10000.0, "uA")
+    area_max_um2: float = _number("positive", 1000.0, 1e6, "um2")
+    tracking_hd3_max_dbc: float = _number("negative", -150.0, -20.0, "dBc")
+    dac_unit_sigma_max_pct: float = _number("positive", 0.01, 10.0, "%")
+    trim_cell_sigma_max_pct: float = _number("positive", 0.01, 10.0, "%")
 
     corners: tuple[Corner, ...] = ()
     pdk_root: Path = field(default=Path(DEFAULT_PDK_ROOT), metadata={"derived": True})
@@ -178,7 +204,7 @@ def from_dict(data, pdk_root: str | Path | None = None) -> Spec:
             continue
         if item.name not in data:
             raise SpecError(f"{item.name}: missing")
-        values[item.name] = _value(item.name, data[item.name], item.type, item.metadata.get("check"))
+        values[item.name] = _value(item.name, data[item.name], item.type, item.metadata)
 
     # check consistency
     _agree("vref_v", values["vref_v"], values["vrefp_v"] - values["vrefn_v"], "vrefp_v - vrefn_v")
@@ -204,11 +230,17 @@ def from_dict(data, pdk_root: str | Path | None = None) -> Spec:
     return Spec(**values)
 
 
-def _value(name, raw, kind, check):
+def _value(name, raw, kind, rules=None):
+    rules = rules or {}
     if kind in ("str", str):
         if not isinstance(raw, str) or not raw.strip():
             raise SpecError(f"{name}: expected a non-empty string")
         return raw
+    if isinstance(raw, str) and (match := EXPONENT.fullmatch(raw.strip())) and (match[2] or match[3]):
+        sign, whole, fraction, power_sign, power = match.groups()
+        written = f"{sign}{whole or '0'}.{fraction or '0'}e{power_sign or '+'}{power}"
+        raise SpecError(f"{name}: expected a number, got {raw!r}, which YAML reads as text because an exponent needs "
+                        f"a decimal point and a signed power: write {written}")
     if isinstance(raw, bool) or not isinstance(raw, (int, float)):
         raise SpecError(f"{name}: expected a number, got {raw!r}")
     if kind in ("int", int):
@@ -218,10 +250,19 @@ def _value(name, raw, kind, check):
         raise SpecError(f"{name}: expected a finite number, got {raw!r}")
     else:
         raw = float(raw)
-    if check:
+    if check := rules.get("check"):
         test, message = CHECKS[check]
         if not test(raw):
             raise SpecError(f"{name}: {message}, got {raw!r}")
+    if "fixed" in rules:
+        wanted, reason = rules["fixed"]
+        if raw != wanted:
+            raise SpecError(f"{name}: expected {wanted}, got {raw!r}; {reason}")
+    if bounds := rules.get("bounds"):
+        if not bounds.low <= raw <= bounds.high:
+            unit = f" {bounds.unit}" if bounds.unit else ""
+            reason = f" ({bounds.reason})" if bounds.reason else ""
+            raise SpecError(f"{name}: expected {bounds.low:g} to {bounds.high:g}{unit}, got {raw:g}{reason}")
     return raw
 
 
@@ -249,12 +290,12 @@ def _corners(raw, vdd_v):
         for key in ("name", "process", "temp", "vdd"):
             if key not in entry:
                 raise SpecError(f"{where}.{key}: missing")
-        name = _value(f"{where}.name", entry["name"], str, None)
-        process = _value(f"{where}.process", entry["process"], str, None)
+        name = _value(f"{where}.name", entry["name"], str)
+        process = _value(f"{where}.process", entry["process"], str)
         if process not in PROCESSES:
             raise SpecError(f"{where}.process: unknown process {process!r}, expected one of {', '.join(PROCESSES)}")
-        temp = _value(f"{where}.temp", entry["temp"], float, None)
-        vdd = _value(f"{where}.vdd", entry["vdd"], float, "positive")
+        temp = _value(f"{where}.temp", entry["temp"], float)
+        vdd = _value(f"{where}.vdd", entry["vdd"], float, {"check": "positive"})
         if not math.isclose(vdd, vdd_v, rel_tol=1e-9):
             raise SpecError(f"{where}.vdd: expected vdd_v ({vdd_v:g}), got {vdd:g}")
         if name != corner_name(process, temp):

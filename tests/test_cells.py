@@ -2,12 +2,14 @@
 
 import importlib.util
 import json
+import math
 from pathlib import Path
 
 import numpy as np
 import pytest
 
-from sugtrim import build, kit, size, spec, spice, switch_sizes
+from sugtrim import build, kit, size, sizing_op, spec, spice, switch_sizes
+from sugtrim import equations as eq
 from sugtrim.netlist import elements, quantizer
 
 ROOT = Path(__file__).resolve().parent.parent
@@ -229,6 +231,9 @@ def test_cdac_weights(library_file, tmp_path):
 
 # one group at tt
 
+# The input dips to 1.45 V from 50 ns to 60 ns (start, stop, level), long after the pre-charge
+# has opened, so the boosted input switch alone moves the plate and shows its time constant.
+TRACK_DIP = (50, 60, 1.45)
 GROUP_DECK = """one group of bottom-plate switches at tt, {units} units
 {header}
 .include {library}
@@ -237,7 +242,7 @@ Vrefp vrefp 0 1.5
 Vrefn vrefn 0 0.3
 Vcm vcm 0 0.9
 Vtop top 0 0.9
-Vin in 0 pwl(0 1.5 120n 1.5 121n 0.3)
+Vin in 0 pwl(0 1.5 {dip_start}n 1.5 {dip_edge}n {dip} {dip_stop}n {dip} {dip_return}n 1.5 120n 1.5 121n 0.3)
 Vtrkb trkb 0 pwl(0 1.8 20n 1.8 20.1n 0 70n 0 70.1n 1.8 130n 1.8 130.1n 0 180n 0 180.1n 1.8)
 Vhold hold 0 pwl(0 1.8 20n 1.8 20.1n 0 70.2n 0 70.3n 1.8 130n 1.8 130.1n 0 180.2n 0 180.3n 1.8)
 Vlate late 0 pwl(0 0 21n 0 21.1n 1.8 70n 1.8 70.1n 0 131n 0 131.1n 1.8 180n 1.8 180.1n 0)
@@ -261,10 +266,12 @@ def group(request, library_file, tmp_path_factory):
     units = request.param
     unit = SIZES["dac"]["unit"]
     lines = "\n".join(f"XC{index} top plate {elements.MIM} w={unit['w']} l={unit['l']}" for index in range(units))
+    start, stop, dip = TRACK_DIP
     deck = GROUP_DECK.format(units=units, header=spice.corner_header(QUANTIZER, "tt", 27).rstrip(), library=library_file,
+                             dip_start=start, dip_edge=start + 0.005, dip=dip, dip_stop=stop, dip_return=stop + 0.005,
                              units_lines=lines, vectors=" ".join(f"v({node})" for node in GROUP_NODES))
     folder = tmp_path_factory.mktemp(f"group{units}")
-    print(f"group of {units} units: full-scale steps both ways at tt")
+    print(f"group of {units} units: full-scale steps both ways and a dip while tracking at tt")
     spice.run(deck, folder)
     return units, read_waves(folder / "waves.txt", [node.replace("xsw.", "") for node in GROUP_NODES])
 
@@ -298,6 +305,162 @@ def test_reference_settles_within_the_high_phase(group):
     settle_ns = (unsettled[-1] - 100.1e-9) * 1e9 if len(unsettled) else 0.0
     print(f"{units} units: vcm to vrefp within 7 time constants after {settle_ns:.2f} ns")
     assert settle_ns < 10.0
+
+
+# switch timing against the sizing
+
+TIMING_BAND = (0.7, 1.4)
+
+
+def crossing(time, values, level, start):
+    """First time (s) after start at which values cross level, interpolated; ValueError if they never do."""
+    after = np.nonzero(time >= start)[0]
+    if not np.all(np.isfinite(values[after])):
+        raise ValueError(f"values after {start * 1e9:g} ns that are not numbers")
+    above = values[after] > level
+    changes = np.nonzero(above[1:] != above[:-1])[0]
+    if not len(changes):
+        raise ValueError(f"no crossing of {level:g} after {start * 1e9:g} ns")
+    first, second = after[changes[0]], after[changes[0] + 1]
+    share = (level - values[first]) / (values[second] - values[first])
+    return float(time[first] + share * (time[second] - time[first]))
+
+
+def settled_after(time, values, final, step, start, stop, time_constants=7.0):
+    """Time (s) from start until values stay within |step| exp(-time_constants) of final, up to stop."""
+    inside = np.nonzero((time >= start) & (time <= stop))[0]
+    error = np.abs(values[inside] - final)
+    if len(inside) < 2 or not np.all(np.isfinite(error)):
+        raise ValueError("no usable samples between start and stop")
+    limit = abs(step) * np.exp(-time_constants)
+    if error[-1] > limit:
+        raise ValueError(f"{error[-1]:g} V from the final value at {stop * 1e9:g} ns")
+    outside = np.nonzero(error > limit)[0]
+    if not len(outside):
+        return 0.0
+    last = outside[-1]
+    pair = slice(last, last + 2)
+    return float(np.interp(limit, error[pair][::-1], time[inside][pair][::-1])) - start
+
+
+def decay_time_constant(time, error, high=0.5, low=0.02):
+    """Time constant (s) of a decaying error, from a fit of log |error| between high and low shares of its peak."""
+    magnitude = np.abs(np.asarray(error, float))
+    if not len(magnitude) or not np.all(np.isfinite(magnitude)) or magnitude.max() <= 0:
+        raise ValueError("no decaying error to fit")
+    peak = int(np.argmax(magnitude))
+    tail, when = magnitude[peak:], time[peak:]
+    begin = np.nonzero(tail < high * tail[0])[0]
+    end = np.nonzero(tail < low * tail[0])[0]
+    if not len(begin) or not len(end) or end[0] - begin[0] < 3:
+        raise ValueError(f"fewer than 3 samples between {high:g} and {low:g} of the peak")
+    slope = np.polyfit(when[begin[0]:end[0]], np.log(tail[begin[0]:end[0]]), 1)[0]
+    if not slope < 0:
+        raise ValueError("the error does not decay")
+    return -1.0 / slope
+
+
+def agrees(measured, predicted, band=TIMING_BAND):
+    """Whether measured over predicted lies within the band, both positive and finite."""
+    ratio = measured / predicted if predicted > 0 else math.nan
+    return bool(measured > 0 and math.isfinite(ratio) and band[0] <= ratio <= band[1])
+
+
+def exponential(tau, delay=0.0, step=1.0, stop=20e-9, points=4001):
+    time = np.linspace(0.0, stop, points)
+    return time, np.where(time < delay, 0.0, step * (1 - np.exp(-(time - delay) / tau)))
+
+
+def test_decay_time_constant_of_an_exponential():
+    time, values = exponential(0.3e-9)
+    assert decay_time_constant(time, values - 1.0) == pytest.approx(0.3e-9, rel=1e-3)
+    assert decay_time_constant(time, 1.0 - values) == pytest.approx(0.3e-9, rel=1e-3)
+
+
+@pytest.mark.parametrize("error", [np.zeros(50), np.full(50, np.nan), np.linspace(0.1, 1.0, 50), np.array([1.0, 0.4, 0.01])])
+def test_decay_time_constant_without_a_decay_fails(error):
+    with pytest.raises(ValueError):
+        decay_time_constant(np.arange(len(error)) * 1e-12, error)
+
+
+def test_settled_after_counts_from_the_switch():
+    # 7 time constants after the switch closes, whatever the driver's delay before it
+    time, values = exponential(0.2e-9, delay=1.0e-9, step=0.6)
+    gate = np.interp(time, [0.0, 0.95e-9, 1.05e-9, 20e-9], [1.8, 1.8, 0.0, 0.0])
+    on = crossing(time, gate, 0.9, 0.0)
+    assert on == pytest.approx(1.0e-9, rel=1e-6)
+    assert settled_after(time, values, 0.6, 0.6, on, 20e-9) == pytest.approx(1.4e-9, rel=1e-3)
+
+
+def test_settled_after_fails_when_unsettled_or_garbled():
+    time, values = exponential(5e-9, step=0.6)
+    with pytest.raises(ValueError):
+        settled_after(time, values, 0.6, 0.6, 0.0, 20e-9)
+    time, values = exponential(0.2e-9, step=0.6)
+    values[100] = np.nan
+    with pytest.raises(ValueError):
+        settled_after(time, values, 0.6, 0.6, 0.0, 20e-9)
+    with pytest.raises(ValueError):
+        crossing(time, np.full_like(time, 1.8), 0.9, 0.0)
+    with pytest.raises(ValueError):
+        crossing(time, np.where(time < 1.0e-9, 1.8, np.nan), 0.9, 0.0)
+
+
+@pytest.mark.parametrize("measured, passed", [(0.699, False), (0.701, True), (1.399, True), (1.401, False)])
+def test_agrees_just_past_the_band(measured, passed):
+    assert agrees(measured, 1.0) is passed
+
+
+@pytest.mark.parametrize("measured, predicted", [(math.nan, 1.0), (1.0, math.nan), (1.0, 0.0), (-1.0, -1.0), (math.inf, 1.0)])
+def test_agrees_fails_on_garbled_figures(measured, predicted):
+    assert agrees(measured, predicted) is False
+
+
+@pytest.fixture(scope="module")
+def switch_point(tmp_path_factory):
+    """The sizing's operating point at tt_27 for the switches of SIZES, and the unit capacitor."""
+    folder = tmp_path_factory.mktemp("switch_op")
+    print(f"sizing operating point of the switches at tt_27 in {folder}")
+    point = sizing_op.run_corner(QUANTIZER, QUANTIZER.corner("tt_27"), SIZES, size.CHOICES, folder)
+    unit = SIZES["dac"]["unit"]
+    return point, eq.mim_capacitance(unit["w"], unit["l"], *kit.mim_parameters(QUANTIZER, "tt"))
+
+
+def test_reference_settling_against_the_sizing(group, switch_point):
+    units, waves = group
+    point, c_unit = switch_point
+    time_constants = size.CHOICES["settling_time_constants"]
+    predicted = eq.settling_time(point["ron_vrefp"] * c_unit, time_constants)
+
+    # The sizing leaves out the drivers' delay from en to gp, so the settling time runs
+    # from gp's fall through mid-supply, where the vrefp switch is on.
+    on = crossing(waves["time"], waves["gp"], VDD / 2, 100.1e-9)
+    measured = settled_after(waves["time"], waves["plate"], 1.5, 0.6, on, 120e-9, time_constants)
+    print(f"{units} units: vcm to vrefp settles {time_constants:g} time constants {measured * 1e9:.3f} ns after gp falls "
+          f"({(on - 100.1e-9) * 1e9:.3f} ns after en), predicted {predicted * 1e9:.3f} ns from "
+          f"{point['ron_vrefp'] * 1e-3:.2f} kohm and {c_unit * 1e15:.2f} fF, ratio {measured / predicted:.2f}")
+    assert agrees(measured, predicted)
+
+
+def test_tracking_time_constant_against_the_sizing(group, switch_point):
+    units, waves = group
+    point, c_unit = switch_point
+    start, stop, dip = TRACK_DIP
+
+    # The bench holds the top plate with a source, so only the input switch's term of
+    # tracking_tau applies, at the sizing's input level nearest the dip.
+    levels = sizing_op.input_levels(QUANTIZER, int(size.CHOICES["switch_samples"]))
+    index = int(np.argmin([abs(level - (1.5 + dip) / 2) for level in levels]))
+    predicted = point[f"ron_in{index}"] * c_unit
+    measured = []
+    for begin, end in ((start, stop), (stop, 2 * stop - start)):
+        inside = window(waves, begin, end)
+        measured.append(decay_time_constant(waves["time"][inside], waves["plate"][inside] - waves["in"][inside]))
+    print(f"{units} units: the plate follows the input's {(1.5 - dip) * 1e3:.0f} mV dip and return with time constants "
+          + " and ".join(f"{value * 1e12:.1f} ps" for value in measured)
+          + f", predicted {predicted * 1e12:.1f} ps from {point[f'ron_in{index}'] * 1e-3:.2f} kohm at {levels[index]:g} V "
+          f"and {c_unit * 1e15:.2f} fF, ratios " + " and ".join(f"{value / predicted:.2f}" for value in measured))
+    assert all(agrees(value, predicted) for value in measured)
 
 
 def test_bootstrap_stress(group):

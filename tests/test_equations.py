@@ -312,15 +312,9 @@ def test_width_for_resistance_hand():
     assert eq.width_for_resistance(2.0, 1e3, 10e3, 0.5, 0.5).value == 0.5
 
 
-def test_preamp_settling_hand():
-    # sqrt(2) x 40 uA / 0.35 mS, then 6 ns x ln(0.16 / 0.004)
+def test_linear_range_hand():
+    # sqrt(2) x 40 uA / 0.35 mS
     assert eq.linear_range(40e-6, 0.35e-3) == pytest.approx(0.16162, rel=1e-4)
-    assert eq.preamp_settling_time(6e-9, 0.16, 0.004) == pytest.approx(22.13e-9, rel=1e-3)
-
-
-def test_preamp_settling_just_past():
-    time = eq.preamp_settling_time(6e-9, 0.16, 0.004)
-    assert eq.preamp_settling_time(6e-9 * 0.99, 0.16, 0.004) < time < eq.preamp_settling_time(6e-9 * 1.01, 0.16, 0.004)
 
 
 # tracking linearity
@@ -394,7 +388,7 @@ def test_worst_of_nothing_fails():
     lambda: eq.current_cell_sigma(0, 5.0, 1.0, 1.0),
     lambda: eq.stack_gm([]),
     lambda: eq.stack_gm([(1e-6, 0, 0)]),
-    lambda: eq.preamp_settling_time(1e-9, 0.1, 0),
+    lambda: eq.linear_range(40e-6, 0),
     lambda: eq.tracking_hd3([0.3, 1.5], [1e3, 1e3], 1e-15, 1e6, 0.6, 0.9),
     lambda: eq.tracking_hd3(LEVELS, [1e3] * 12 + [-1.0], 1e-15, 1e6, 0.6, 0.9),
     lambda: eq.array_slots(0),
@@ -407,12 +401,6 @@ def test_new_bad_inputs_fail(call):
 def test_equalized_imbalance_hand():
     # 40 uA tail, 390 ohm, gain 10: 20 uA x 390 ohm / 10 = 0.78 mV
     assert eq.equalized_imbalance(40e-6, 390.0, 10.0) == pytest.approx(0.78e-3, rel=1e-9)
-
-
-def test_equalized_imbalance_needs_no_settling_below_the_error():
-    start = eq.equalized_imbalance(40e-6, 390.0, 10.0)
-    assert eq.preamp_settling_time(8e-9, start, 0.79e-3) == 0
-    assert eq.preamp_settling_time(8e-9, start, 0.77e-3) > 0
 
 
 def test_equalized_imbalance_bad_input():

@@ -306,13 +306,143 @@ def test_residual_just_past(design, evaluated, value, met):
     assert (item["corner"], item["met"]) == ("sf_27", met)
 
 
+def budget(design, rows, common, key=None, name=None):
+    """The budget of one row key, or of a corner-free name."""
+    found = budgets.budgets(design, rows, common, CHOICES)
+    return next(item for item in found if (item.get("key") == key if key else item["name"].startswith(name)))
+
+
+def with_rows(rows, everywhere, **corners):
+    """A copy of rows with the keys of everywhere set at every corner, then each named corner's own keys."""
+    changed = {name: dict(row, **everywhere) for name, row in rows.items()}
+    for name, values in corners.items():
+        changed[name].update(values)
+    return changed
+
+
 @pytest.mark.parametrize("factor, met", [(0.99, True), (1.01, False)])
-def test_settling_just_past(design, evaluated, factor, met):
+def test_imbalance_just_past(design, evaluated, factor, met):
     _, rows, common = evaluated
-    changed = {name: dict(row, settle_pre_ns=5.0) for name, row in rows.items()}
-    changed["ff_85"]["settle_pre_ns"] = changed["ff_85"]["settle_pre_max_ns"] * factor
-    item = next(item for item in budgets.budgets(design, changed, common, CHOICES) if item["name"].startswith("pre-amplifier"))
+    changed = with_rows(rows, {"equalized_mv": 0.1, "equalized_max_mv": 0.25}, ff_85={"equalized_mv": 0.25 * factor})
+    item = budget(design, changed, common, "equalized_mv")
     assert (item["corner"], item["met"]) == ("ff_85", met)
+
+
+@pytest.mark.parametrize("value, met", [(0.999, True), (1.001, False)])
+def test_residual_with_the_imbalance_limit_just_past(design, evaluated, value, met):
+    _, rows, common = evaluated
+    changed = with_rows(rows, {"residual_shared_mv": 0.8}, tt_m40={"residual_shared_mv": value})
+    item = budget(design, changed, common, "residual_shared_mv")
+    assert (item["corner"], item["met"]) == ("tt_m40", met)
+
+
+def test_imbalance_rows(design, evaluated):
+    _, rows, _ = evaluated
+    share = CHOICES["imbalance_share"] * design.residual_offset_max_mv
+    for name, row in rows.items():
+        assert row["equalized_max_mv"] == pytest.approx(share), name
+        assert row["residual_shared_mv"] == pytest.approx(row["residual_mv"] + share), name
+
+
+def test_equalizer_imbalance_hand():
+    # 20 uA through 390 ohm over a gain of 0.5 mS / (0.06 mS - 0.01 mS) = 10
+    point = {"mt_id": 40e-6, "ron_eq": 390.0, "mip_gm": 0.5e-3, "mdp_gm": 0.06e-3, "mxp_gm": 0.02e-3,
+             "mip_gds": 0.0, "mdp_gds": 0.0, "mxp_gds": 0.0}
+    assert budgets.preamp_gain(point) == pytest.approx(12.5)
+    assert budgets.equalizer_imbalance(point) == pytest.approx(20e-6 * 390.0 / 12.5)
+
+    # never more than the linear range, sqrt(2) x 40 uA / 0.5 mS
+    assert budgets.equalizer_imbalance(dict(point, ron_eq=1e6)) == pytest.approx(math.sqrt(2) * 40e-6 / 0.5e-3)
+
+
+# each limit just inside and just past
+
+@pytest.mark.parametrize("factor, met", [(1.001, True), (0.999, False)])
+def test_trim_range_just_past(design, evaluated, factor, met):
+    _, rows, common = evaluated
+    changed = with_rows(rows, {"range_mv": 14.0, "range_need_mv": 7.0}, sf_27={"range_mv": 7.0 * factor})
+    item = budget(design, changed, common, "range_mv")
+    assert (item["corner"], item["met"]) == ("sf_27", met)
+
+
+@pytest.mark.parametrize("value, met", [(0.8008, True), (0.7992, False)])
+def test_attenuation_just_past(design, evaluated, value, met):
+    _, rows, common = evaluated
+    changed = with_rows(rows, {"attenuation": 0.9}, ff_m40={"attenuation": value})
+    item = budget(design, changed, common, "attenuation")
+    assert (item["corner"], item["met"]) == ("ff_m40", met)
+
+
+@pytest.mark.parametrize("factor, met", [(0.999, True), (1.001, False)])
+def test_dnl_just_past(design, evaluated, factor, met):
+    _, rows, common = evaluated
+    sigma = design.dnl_max_lsb / CHOICES["dnl_sigmas"] * factor
+    item = budget(design, rows, dict(common, dnl_sigma_lsb=sigma), name="DNL at the major carry")
+    assert item["met"] is met
+    assert item["value"] == pytest.approx(design.dnl_max_lsb * factor)
+
+
+@pytest.mark.parametrize("factor, met", [(0.999, True), (1.001, False)])
+def test_dac_unit_sigma_just_past(design, evaluated, factor, met):
+    _, rows, common = evaluated
+    item = budget(design, rows, dict(common, unit_sigma_pct=design.dac_unit_sigma_max_pct * factor), name="DAC unit sigma")
+    assert item["met"] is met
+
+
+@pytest.mark.parametrize("factor, met", [(0.999, True), (1.001, False)])
+def test_area_just_past(design, evaluated, factor, met):
+    _, rows, common = evaluated
+    item = budget(design, rows, dict(common, area_um2=design.area_max_um2 * factor), name="area estimate")
+    assert item["met"] is met
+
+
+# worst corner of two unequal values, either corner and either order
+
+WORST_CASES = [
+    # key, every corner, the worse corner, the milder one; with a limit key the worse has the larger raw value
+    ("offset_mv", {"offset_mv": 0.5}, {"offset_mv": 1.3}, {"offset_mv": 1.2}),
+    ("attenuation", {"attenuation": 0.9}, {"attenuation": 0.81}, {"attenuation": 0.82}),
+    ("range_mv", {"range_mv": 20.0, "range_need_mv": 7.0}, {"range_mv": 12.0, "range_need_mv": 10.0},
+     {"range_mv": 10.0, "range_need_mv": 7.7}),
+    ("equalized_mv", {"equalized_mv": 0.1, "equalized_max_mv": 0.25}, {"equalized_mv": 0.19, "equalized_max_mv": 0.2},
+     {"equalized_mv": 0.2, "equalized_max_mv": 0.25}),
+    ("settle_track_ns", {"settle_track_ns": 10.0, "settle_track_max_ns": 48.0},
+     {"settle_track_ns": 30.0, "settle_track_max_ns": 40.0}, {"settle_track_ns": 33.0, "settle_track_max_ns": 48.0}),
+]
+
+
+@pytest.mark.parametrize("reverse", [False, True])
+@pytest.mark.parametrize("worse, milder", [("ss_m40", "ff_85"), ("ff_85", "ss_m40")])
+@pytest.mark.parametrize("key, everywhere, worse_values, milder_values", WORST_CASES)
+def test_worst_of_two_unequal_corners(design, evaluated, key, everywhere, worse_values, milder_values, worse, milder, reverse):
+    _, rows, common = evaluated
+    changed = with_rows(rows, everywhere, **{worse: worse_values, milder: milder_values})
+    if reverse:
+        changed = dict(reversed(list(changed.items())))
+    item = budget(design, changed, common, key)
+    assert (item["corner"], item["value"]) == (worse, worse_values[key])
+
+
+# missing or garbled rows
+
+@pytest.mark.parametrize("reverse", [False, True])
+@pytest.mark.parametrize("key", ["offset_mv", "attenuation", "range_need_mv", "equalized_mv", "equalized_max_mv"])
+@pytest.mark.parametrize("value", [math.nan, math.inf, "1.2 mV", None])
+def test_garbled_row_fails(design, evaluated, key, value, reverse):
+    _, rows, common = evaluated
+    changed = with_rows(rows, {}, tt_85={key: value})
+    if reverse:
+        changed = dict(reversed(list(changed.items())))
+    with pytest.raises(SizingError, match=key):
+        budgets.budgets(design, changed, common, CHOICES)
+
+
+def test_missing_row_key_fails(design, evaluated):
+    _, rows, common = evaluated
+    changed = with_rows(rows, {})
+    del changed["fs_27"]["equalized_max_mv"]
+    with pytest.raises(SizingError, match="equalized_max_mv"):
+        budgets.budgets(design, changed, common, CHOICES)
 
 
 def test_choose_grows_a_slow_switch(design, matching, evaluated):
@@ -352,6 +482,22 @@ def test_report(design, matching, evaluated):
         assert f"| {corner.name} |" in text
     for phrase in ("kT/C noise", "trim range against 5 offset sigmas", "comparator noise", "DAC unit capacitor"):
         assert phrase in text
+
+
+@pytest.mark.parametrize("value, met", [(0.2, True), (0.5, False)])
+def test_report_shows_the_imbalance(design, matching, evaluated, value, met):
+    sizes, rows, common = evaluated
+    plan = size.start_plan(CHOICES)
+    changed = with_rows(rows, {"equalized_mv": 0.1}, ss_85={"equalized_mv": value, "r_eq_ohm": 600.0})
+    _, decisions = size.choose(design, matching, plan, changed, CHOICES)
+    text = report.report(design, "specs/quantizer.yaml", FIXTURE.relative_to(ROOT), "sugtrim size specs/quantizer.yaml",
+                         sizes, changed, common, decisions, 1, CHOICES)
+    row = f"| equalizer imbalance under a saturating input | ss_85 | {value:.3f} mV | at most 0.250 mV |"
+    line = next(line for line in text.splitlines() if line.startswith(row))
+    print(line)
+    assert line.endswith("| met |" if met else "| NOT MET |")
+    assert (f"at ss_85 its 600 ohm would have to fall to about {600 * 0.25 / value:.0f} ohm" in text) is not met
+    assert ("equalizer imbalance under a saturating input" in text.split("Not met: ")[-1].split("\n")[0]) is not met
 
 
 # sizes.json and the netlist

@@ -45,6 +45,7 @@ From a fresh clone, two commands do the whole set-up. Each installs the Python p
 | `sugtrim/size.py` | design choices and the sizing loop |
 | `sugtrim/sizing_op.py`, `sugtrim/budgets.py`, `sugtrim/report.py` | operating-point decks of the sizing, the budgets at every corner, the sizing report |
 | `sugtrim/switch_sizes.py` | bootstrap, driver and finger sizes derived from sizes.json |
+| `sugtrim/estimates.py` | supply-current and area estimates from the netlist: static paths, switched charge and drawn density |
 | `sugtrim/netlist/` | netlist elements and one module a cell (comparator, trim, switches, DAC, quantizer) |
 | `sugtrim/layout/` | device primitives, placement, routing and the comparator layouts |
 | `sugtrim/benches.py`, `sugtrim/op.py`, `sugtrim/summary.py` | bench decks, the extracted comparator's operating point, the offset summary |

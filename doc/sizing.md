@@ -13,8 +13,8 @@ Widths are per finger, and a group of k units has k unit switches in parallel. T
 | Input pair | 2 x 10.0 / 1.00 um | offset: A_VT 4.85 mV um over sigma 1.084 mV gives 20.0 um2 | tt estimate | offset sigma 1.42 mV at sf_85 against 2 mV |
 | Pre-amplifier diode loads | 2 x 6.50 / 2.00 um | offset: referred by gm_d/gm_in 0.29, at least 16 um2 | tt estimate | load terms 1.63 mV and 1.97 mV before referring by gm |
 | Pre-amplifier cross-coupled loads | 2 x 4.50 / 2.00 um | gain 10: width ratio 0.657 to the diode | tt estimate | gain 10.89 to 11.54 over the corners |
-| Tail | 4 x 4.00 / 2.00 um | bias: 4 units give 40 uA | - | 39.3 uA to 40.4 uA simulated, noise 0.127 mV at sf_85 against 0.5 mV |
-| Trim unit | 2 in series of 1.00 / 17.4 um | unit current 143.4 nA at tt_27, between range (87.4 nA at ss_m40) and residual (235.3 nA at ff_85); cell sigma needs 14.8 um2 at ff_m40 | ss_m40 | range 11.32 mV against 6.90 mV at ss_m40, residual 0.677 mV at ff_85, cell sigma 0.65 % at ff_m40 |
+| Tail | 4 x 4.00 / 2.00 um | bias: 4 units give 40 uA | - | 39.3 uA to 40.4 uA simulated, noise 0.129 mV at sf_85 against 0.5 mV |
+| Trim unit | 2 in series of 1.00 / 17.4 um | unit current 143.5 nA at tt_27, between range (87.8 nA at ss_m40) and residual (234.7 nA at ff_85); cell sigma needs 14.8 um2 at ff_m40 | ss_m40 | range 11.32 mV against 6.93 mV at ss_m40, residual 0.679 mV at ff_85, cell sigma 0.65 % at ff_m40 |
 | Trim cells | 1 + 2 + 4 + 8 + 16 units, 1 calibration unit | 5-bit offset binary, each cell steered to one pre-amplifier output | - | the calibration unit is switched on while cal is high and shifts the threshold by half a step |
 | Trim steering switch | 0.500 / 0.150 um | minimum size, carries at most 16 units | - | - |
 | DAC unit capacitor | 2.90 x 2.90 um, 18.6 fF | largest side of: kT/C 0.213 um (tt_85), attenuation 2.88 um (sf_m40), DNL 0.282 um (all), unit sigma 0.447 um (all), minimum MiM 1.00 um (all) | sf_m40 | kT/C 0.129 mV at tt_85, DNL sigma 0.0061 LSB |
@@ -29,11 +29,12 @@ Widths are per finger, and a group of k units has k unit switches in parallel. T
 | Budget | Worst corner | Value | Limit | Margin | Result |
 |---|---|---|---|---|---|
 | offset sigma | sf_85 | 1.42 mV | at most 2.00 mV | +29 % | met |
-| trim range against 5 offset sigmas | ss_m40 | 11.3 mV | at least 6.90 mV | +64 % | met |
-| trim residual | ff_85 | 0.677 mV | at most 1.00 mV | +32 % | met |
+| trim range against 5 offset sigmas | ss_m40 | 11.3 mV | at least 6.93 mV | +63 % | met |
+| trim residual | ff_85 | 0.679 mV | at most 1.00 mV | +32 % | met |
+| trim residual plus the imbalance limit | ff_85 | 0.929 mV | at most 1.00 mV | +7 % | met |
 | trim cell sigma | ff_m40 | 0.651 % | at most 1.00 % | +35 % | met |
-| comparator noise | sf_85 | 0.127 mV | at most 0.500 mV | +75 % | met |
-| pre-amplifier settling in half a clock cycle | tt_m40 | 0 ns | at most 12.5 ns | +100 % | met |
+| comparator noise | sf_85 | 0.129 mV | at most 0.500 mV | +74 % | met |
+| equalizer imbalance under a saturating input | ss_85 | 0.213 mV | at most 0.250 mV | +15 % | met |
 | kT/C noise | tt_85 | 0.129 mV | at most 1.08 mV | +88 % | met |
 | attenuation by the top-plate parasitic | sf_m40 | 0.802 | at least 0.800 | +0 % | met |
 | tracking, 7 time constants | ss_m40 | 32.5 ns | at most 48.0 ns | +32 % | met |
@@ -41,56 +42,56 @@ Widths are per finger, and a group of k units has k unit switches in parallel. T
 | DAC settling through the vrefp switch | sf_m40 | 1.80 ns | at most 10.0 ns | +82 % | met |
 | DAC settling through the vrefn switch | ss_85 | 0.464 ns | at most 10.0 ns | +95 % | met |
 | tracking third harmonic | ss_85 | -108 dBc | at most -50.0 dBc | +58.1 dB | met |
-| supply current | fs_85 | 62.9 uA | at most 200 uA | +69 % | met |
+| supply current | fs_85 | 144 uA | at most 200 uA | +28 % | met |
 | DNL at the major carry, 4 sigma | all | 0.0243 LSB | at most 0.250 LSB | +90 % | met |
 | DAC unit sigma | all | 0.154 % | at most 1.00 % | +85 % | met |
-| area estimate | all | 9502 um2 | at most 60000 um2 | +84 % | met |
+| area estimate | all | 24898 um2 | at most 60000 um2 | +59 % | met |
 
-The kT/C noise is 0.129 mV rms at tt_85, 76.4 dB below a full-scale sine and 38.5 dB below the quantization noise of 10.8 mV. The Pelgrom offset sigma of 1.42 mV (sf_85) takes 5 sigma = 7.08 mV of a trim range that is 11.32 mV at its narrowest (ss_m40). The comparator noise of 0.127 mV (sf_85) is 0.0042 of an LSB at the comparator input at its worst (sf_85), where an LSB is 37.5 mV times the attenuation.
+The kT/C noise is 0.129 mV rms at tt_85, 76.4 dB below a full-scale sine and 38.5 dB below the quantization noise of 10.8 mV. The Pelgrom offset sigma of 1.42 mV (sf_85) takes 5 sigma = 7.12 mV of a trim range that is 11.32 mV at its narrowest (ss_m40). The comparator noise of 0.129 mV (sf_85) is 0.0042 of an LSB at the comparator input at its worst (sf_85), where an LSB is 37.5 mV times the attenuation.
 
-While the latch holds its decision, the equalizer shorts the pre-amplifier outputs. The imbalance it leaves under a saturating input is at most 1.185 mV at the input (ss_85), so the next evaluation starts from balance and the pre-amplifier keeps almost no memory of the previous decision.
+While the latch holds its decision, the equalizer shorts the pre-amplifier outputs. The imbalance it leaves under a saturating input is 0.213 mV at the input at ss_85, against 0.250 mV, which is 0.25 of the 1 mV residual offset. The trim residual of 0.679 mV (ff_85) and that share add up to 0.929 mV.
 
 ## Corners
 
 Comparator, from the operating point with clk low and both inputs at vcm. The gain at the decision is the gain reached in half a clock cycle from balance, which refers the latch's offset and noise:
 
-| Corner | Tail (uA) | gm in (mS) | gm/I (1/V) | Gain (gm) | Gain (AC) | Gain at decision | Pole (ns) | Settling (ns) | Offset (mV) | Noise (mV) | Voted (mV) |
+| Corner | Tail (uA) | gm in (mS) | gm/I (1/V) | Gain (gm) | Gain (AC) | Gain at decision | Pole (ns) | Imbalance (mV) | Offset (mV) | Noise (mV) | Voted (mV) |
 |---|---|---|---|---|---|---|---|---|---|---|---|
-| tt_m40 | 39.93 | 0.398 | 19.9 | 11.37 | 11.38 | 9.17 | 7.62 | 0.0 | 1.380 | 0.091 | 0.042 |
-| tt_27 | 39.96 | 0.346 | 17.3 | 11.29 | 11.29 | 8.71 | 8.46 | 0.0 | 1.394 | 0.109 | 0.050 |
-| tt_85 | 39.98 | 0.310 | 15.5 | 11.04 | 11.04 | 8.28 | 9.02 | 0.0 | 1.411 | 0.125 | 0.057 |
-| ss_m40 | 40.21 | 0.399 | 19.8 | 11.33 | 11.33 | 9.13 | 7.61 | 0.0 | 1.380 | 0.092 | 0.042 |
-| ss_27 | 40.20 | 0.346 | 17.2 | 11.24 | 11.25 | 8.68 | 8.46 | 0.0 | 1.394 | 0.110 | 0.050 |
-| ss_85 | 40.20 | 0.310 | 15.4 | 11.00 | 11.00 | 8.24 | 9.02 | 0.0 | 1.411 | 0.126 | 0.057 |
-| ff_m40 | 39.62 | 0.397 | 20.1 | 11.42 | 11.42 | 9.20 | 7.63 | 0.0 | 1.381 | 0.091 | 0.042 |
-| ff_27 | 39.69 | 0.346 | 17.4 | 11.33 | 11.33 | 8.74 | 8.46 | 0.0 | 1.394 | 0.109 | 0.050 |
-| ff_85 | 39.73 | 0.310 | 15.6 | 11.08 | 11.08 | 8.31 | 9.02 | 0.0 | 1.411 | 0.125 | 0.057 |
-| sf_m40 | 39.34 | 0.393 | 20.0 | 11.05 | 11.05 | 8.83 | 7.78 | 0.0 | 1.391 | 0.094 | 0.043 |
-| sf_27 | 39.45 | 0.343 | 17.4 | 11.06 | 11.07 | 8.48 | 8.60 | 0.0 | 1.402 | 0.111 | 0.051 |
-| sf_85 | 39.52 | 0.308 | 15.6 | 10.89 | 10.90 | 8.12 | 9.15 | 0.0 | 1.417 | 0.127 | 0.058 |
-| fs_m40 | 40.44 | 0.402 | 19.9 | 11.54 | 11.55 | 9.35 | 7.53 | 0.0 | 1.376 | 0.090 | 0.041 |
-| fs_27 | 40.41 | 0.349 | 17.3 | 11.41 | 11.41 | 8.84 | 8.37 | 0.0 | 1.390 | 0.108 | 0.049 |
-| fs_85 | 40.38 | 0.312 | 15.5 | 11.11 | 11.12 | 8.37 | 8.93 | 0.0 | 1.409 | 0.125 | 0.057 |
+| tt_m40 | 39.93 | 0.398 | 19.9 | 11.37 | 11.38 | 8.99 | 8.00 | 0.128 | 1.385 | 0.092 | 0.042 |
+| tt_27 | 39.96 | 0.346 | 17.3 | 11.29 | 11.29 | 8.52 | 8.89 | 0.159 | 1.400 | 0.111 | 0.051 |
+| tt_85 | 39.98 | 0.310 | 15.5 | 11.04 | 11.04 | 8.08 | 9.48 | 0.182 | 1.419 | 0.127 | 0.058 |
+| ss_m40 | 40.21 | 0.399 | 19.8 | 11.33 | 11.33 | 8.95 | 8.01 | 0.169 | 1.385 | 0.092 | 0.042 |
+| ss_27 | 40.20 | 0.346 | 17.2 | 11.24 | 11.25 | 8.48 | 8.91 | 0.191 | 1.401 | 0.111 | 0.051 |
+| ss_85 | 40.20 | 0.310 | 15.4 | 11.00 | 11.00 | 8.04 | 9.50 | 0.213 | 1.419 | 0.127 | 0.058 |
+| ff_m40 | 39.62 | 0.397 | 20.1 | 11.42 | 11.42 | 9.03 | 7.99 | 0.113 | 1.386 | 0.092 | 0.042 |
+| ff_27 | 39.69 | 0.346 | 17.4 | 11.33 | 11.33 | 8.56 | 8.87 | 0.126 | 1.400 | 0.110 | 0.050 |
+| ff_85 | 39.73 | 0.310 | 15.6 | 11.08 | 11.08 | 8.12 | 9.46 | 0.183 | 1.418 | 0.127 | 0.058 |
+| sf_m40 | 39.34 | 0.393 | 20.0 | 11.05 | 11.05 | 8.68 | 8.13 | 0.117 | 1.396 | 0.094 | 0.043 |
+| sf_27 | 39.45 | 0.343 | 17.4 | 11.06 | 11.07 | 8.31 | 8.99 | 0.145 | 1.408 | 0.112 | 0.051 |
+| sf_85 | 39.52 | 0.308 | 15.6 | 10.89 | 10.90 | 7.94 | 9.57 | 0.166 | 1.424 | 0.129 | 0.059 |
+| fs_m40 | 40.44 | 0.402 | 19.9 | 11.54 | 11.55 | 9.15 | 7.95 | 0.145 | 1.381 | 0.091 | 0.042 |
+| fs_27 | 40.41 | 0.349 | 17.3 | 11.41 | 11.41 | 8.63 | 8.84 | 0.178 | 1.397 | 0.109 | 0.050 |
+| fs_85 | 40.38 | 0.312 | 15.5 | 11.11 | 11.12 | 8.16 | 9.43 | 0.204 | 1.416 | 0.126 | 0.058 |
 
 Trim, with the unit current simulated on a pre-amplifier output:
 
 | Corner | Unit (nA) | Cell sigma (%) | Step (mV) | Range (mV) | 5 sigma (mV) | Local step (mV) | Residual (mV) |
 |---|---|---|---|---|---|---|---|
-| tt_m40 | 153.1 | 0.65 | 0.769 | 11.92 | 6.90 | 0.852 | 0.551 |
-| tt_27 | 143.4 | 0.57 | 0.829 | 12.85 | 6.97 | 0.908 | 0.604 |
-| tt_85 | 137.3 | 0.52 | 0.885 | 13.72 | 7.06 | 0.962 | 0.653 |
-| ss_m40 | 145.6 | 0.65 | 0.730 | 11.32 | 6.90 | 0.809 | 0.530 |
-| ss_27 | 136.7 | 0.57 | 0.790 | 12.24 | 6.97 | 0.865 | 0.583 |
-| ss_85 | 131.2 | 0.52 | 0.846 | 13.11 | 7.06 | 0.919 | 0.632 |
-| ff_m40 | 161.4 | 0.65 | 0.812 | 12.59 | 6.90 | 0.901 | 0.576 |
-| ff_27 | 150.7 | 0.57 | 0.872 | 13.52 | 6.97 | 0.956 | 0.627 |
-| ff_85 | 144.0 | 0.52 | 0.929 | 14.39 | 7.06 | 1.010 | 0.677 |
-| sf_m40 | 156.3 | 0.64 | 0.795 | 12.32 | 6.95 | 0.881 | 0.569 |
-| sf_27 | 146.1 | 0.57 | 0.853 | 13.22 | 7.01 | 0.934 | 0.619 |
-| sf_85 | 139.7 | 0.52 | 0.907 | 14.07 | 7.08 | 0.986 | 0.667 |
-| fs_m40 | 152.1 | 0.65 | 0.756 | 11.72 | 6.88 | 0.838 | 0.543 |
-| fs_27 | 142.5 | 0.57 | 0.817 | 12.67 | 6.95 | 0.895 | 0.596 |
-| fs_85 | 136.6 | 0.52 | 0.875 | 13.56 | 7.04 | 0.951 | 0.646 |
+| tt_m40 | 153.1 | 0.65 | 0.769 | 11.92 | 6.93 | 0.852 | 0.553 |
+| tt_27 | 143.4 | 0.57 | 0.829 | 12.85 | 7.00 | 0.908 | 0.606 |
+| tt_85 | 137.3 | 0.52 | 0.885 | 13.72 | 7.09 | 0.962 | 0.655 |
+| ss_m40 | 145.6 | 0.65 | 0.730 | 11.32 | 6.93 | 0.809 | 0.531 |
+| ss_27 | 136.7 | 0.57 | 0.790 | 12.24 | 7.00 | 0.865 | 0.584 |
+| ss_85 | 131.2 | 0.52 | 0.846 | 13.11 | 7.10 | 0.919 | 0.634 |
+| ff_m40 | 161.4 | 0.65 | 0.812 | 12.59 | 6.93 | 0.901 | 0.577 |
+| ff_27 | 150.7 | 0.57 | 0.872 | 13.52 | 7.00 | 0.956 | 0.629 |
+| ff_85 | 144.0 | 0.52 | 0.929 | 14.39 | 7.09 | 1.010 | 0.679 |
+| sf_m40 | 156.3 | 0.64 | 0.795 | 12.32 | 6.98 | 0.881 | 0.570 |
+| sf_27 | 146.1 | 0.57 | 0.853 | 13.22 | 7.04 | 0.934 | 0.621 |
+| sf_85 | 139.7 | 0.52 | 0.907 | 14.07 | 7.12 | 0.986 | 0.669 |
+| fs_m40 | 152.1 | 0.65 | 0.756 | 11.72 | 6.90 | 0.839 | 0.544 |
+| fs_27 | 142.5 | 0.57 | 0.817 | 12.67 | 6.98 | 0.895 | 0.598 |
+| fs_85 | 136.6 | 0.52 | 0.875 | 13.56 | 7.08 | 0.951 | 0.649 |
 
 DAC and switches, with on-resistance from a 1 mV drop across each switch:
 
@@ -112,25 +113,25 @@ DAC and switches, with on-resistance from a 1 mV drop across each switch:
 | fs_27 | 134.7 | 0.816 | 0.118 | 3.08 | 2.43 | 6.56 | 8.66 | 2.96 | 10.53 | -109.5 |
 | fs_85 | 132.5 | 0.818 | 0.129 | 3.53 | 1.51 | 3.92 | 8.50 | 3.39 | 6.74 | -108.2 |
 
-Supply current estimate:
+Supply current estimate. The tail, the bias and the trim cells draw a static current, and the latch charges its nodes every clock cycle. The switch cells' current while tracking comes from a transient of the tracking phase, their static current from an operating point of each later state weighted by its time, and their edges from the charge that each rising net stores. Logic is the quantizer's own gates with the switch cells' inputs as their load, and vrefp is the DAC's draw on the reference:
 
-| Corner | Total (uA) | Tail (uA) | Trim (uA) | Latch (uA) | Drivers and bootstrap (uA) |
-|---|---|---|---|---|---|
-| tt_m40 | 62.2 | 39.9 | 4.75 | 1.91 | 5.58 |
-| tt_27 | 62.4 | 40.0 | 4.45 | 2.00 | 5.96 |
-| tt_85 | 62.4 | 40.0 | 4.26 | 2.01 | 6.14 |
-| ss_m40 | 62.1 | 40.2 | 4.51 | 1.99 | 5.34 |
-| ss_27 | 62.2 | 40.2 | 4.24 | 1.99 | 5.75 |
-| ss_85 | 62.3 | 40.2 | 4.07 | 2.04 | 5.97 |
-| ff_m40 | 62.4 | 39.6 | 5.00 | 1.91 | 5.84 |
-| ff_27 | 62.6 | 39.7 | 4.67 | 2.03 | 6.16 |
-| ff_85 | 62.7 | 39.7 | 4.47 | 2.17 | 6.29 |
-| sf_m40 | 61.5 | 39.3 | 4.85 | 1.91 | 5.38 |
-| sf_27 | 61.7 | 39.5 | 4.53 | 1.99 | 5.76 |
-| sf_85 | 61.9 | 39.5 | 4.33 | 2.06 | 6.01 |
-| fs_m40 | 62.9 | 40.4 | 4.71 | 1.91 | 5.82 |
-| fs_27 | 62.9 | 40.4 | 4.42 | 1.95 | 6.11 |
-| fs_85 | 62.9 | 40.4 | 4.24 | 2.06 | 6.21 |
+| Corner | Total (uA) | Tail (uA) | Bias (uA) | Trim (uA) | Latch (uA) | Tracking (uA) | Static (uA) | Edges (uA) | Logic (uA) | vrefp (uA) |
+|---|---|---|---|---|---|---|---|---|---|---|
+| tt_m40 | 82.4 | 39.9 | 10.0 | 4.75 | 1.99 | 4.1 | 0.00 | 17.3 | 2.71 | 1.73 |
+| tt_27 | 89.7 | 40.0 | 10.0 | 4.45 | 1.92 | 10.2 | 0.06 | 18.6 | 2.85 | 1.73 |
+| tt_85 | 103.4 | 40.0 | 10.0 | 4.26 | 2.01 | 20.8 | 1.34 | 20.2 | 3.09 | 1.73 |
+| ss_m40 | 80.9 | 40.2 | 10.0 | 4.51 | 1.99 | 3.2 | 0.00 | 16.6 | 2.67 | 1.73 |
+| ss_27 | 84.9 | 40.2 | 10.0 | 4.24 | 1.99 | 6.1 | 0.00 | 17.9 | 2.79 | 1.73 |
+| ss_85 | 92.8 | 40.2 | 10.0 | 4.07 | 1.95 | 12.5 | 0.18 | 19.3 | 2.94 | 1.73 |
+| ff_m40 | 87.3 | 39.6 | 10.0 | 5.00 | 1.91 | 8.5 | 0.01 | 17.7 | 2.76 | 1.73 |
+| ff_27 | 102.9 | 39.7 | 10.0 | 4.67 | 2.03 | 21.7 | 0.74 | 19.4 | 2.97 | 1.73 |
+| ff_85 | 131.4 | 39.7 | 10.0 | 4.47 | 2.08 | 38.9 | 9.50 | 21.2 | 3.77 | 1.73 |
+| sf_m40 | 79.3 | 39.3 | 10.0 | 4.85 | 1.91 | 2.6 | 0.00 | 16.3 | 2.60 | 1.73 |
+| sf_27 | 81.6 | 39.5 | 10.0 | 4.53 | 1.99 | 3.7 | 0.01 | 17.5 | 2.71 | 1.73 |
+| sf_85 | 86.5 | 39.5 | 10.0 | 4.33 | 1.97 | 6.7 | 0.37 | 19.0 | 2.88 | 1.73 |
+| fs_m40 | 98.2 | 40.4 | 10.0 | 4.71 | 1.91 | 18.3 | 0.00 | 18.3 | 2.85 | 1.73 |
+| fs_27 | 118.9 | 40.4 | 10.0 | 4.42 | 1.95 | 37.2 | 0.27 | 19.8 | 3.01 | 1.73 |
+| fs_85 | 143.6 | 40.4 | 10.0 | 4.24 | 2.06 | 56.2 | 4.05 | 21.5 | 3.43 | 1.73 |
 
 ## Design choices
 
@@ -157,7 +158,7 @@ The equations take these values as given. Lengths are in um, capacitances in fF 
 | preamp_output_ff | 40 |
 | latch_node_ff | 15 |
 | finger_step_um | 0.5 |
-| settle_error_lsb | 0.125 |
+| imbalance_share | 0.25 |
 | equalizer_level_v | 0.65 |
 | lsb_per_unit | 0.5 |
 | ktc_share | 0.1 |
@@ -183,8 +184,8 @@ The equations take these values as given. Lengths are in um, capacitances in fF 
 | boot_fraction | 0.9 |
 | switch_samples | 13 |
 | boot_cap_ratio | 10 |
-| mos_width_extra_um | 1 |
-| mos_length_extra_um | 0.6 |
-| routing_factor | 2 |
+| mos_width_extra_um | 0.68 |
+| mos_length_extra_um | 0.29 |
+| mos_drawn_density | 4.4 |
 | mim_spacing_um | 2 |
 | passes_max | 8 |
