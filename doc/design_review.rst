@@ -210,4 +210,9 @@ A review of the landed comparator, sizing and command line ran the tests, used t
      - high
      - Sizes are checked against bounds before drawing, each error names the file, key or value, and a job count below 1 is refused.
      - ``tests/test_cli.py``, ``tests/test_layout.py::test_missing_sizes_fail``
+   * - R3-6
+     - The extracted trimmed comparator held 50,651 resistors, 49,253 of them in one vss mesh, and one clock cycle did not finish in 25 CPU-minutes.
+     - blocks the calibration and quantizer benches
+     - The trim array's tap strips are contacted by single licons at most 20 µm apart instead of along their length, which brings the netlist to 3,354 resistors. KLU also needs a pivot tolerance of 0.01 (``pivrel`` in ``signoff/quantizer.toml``), without which a time point takes about 40 Newton iterations on this netlist.
+     - ``doc/timing.rst``: 1.2 s a clock cycle at tt against 0.18 s for the comparator. ``tests/test_layout.py`` checks the tap contacts of the trim array and their reach.
 

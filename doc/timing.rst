@@ -9,7 +9,7 @@ because its parasitics slow every transient.
 CPU time
 --------
 
-The offset bench runs 49 times in a sign-off: 30 samples at tt, 5 at each of ss_hot, ss_cold and ff_cold, and one run without mismatch at each of the four corners. On the extracted comparator (parasitics "rc", about 1,500 resistors) a clock cycle costs about seven times what it costs on the schematic. Two changes keep the sign-off inside the CI hour. The ramp was cut from 55 to 39 cycles (4 mV coarse and 0.2 mV fine steps), and ngspice solves with KLU (``options = "klu rshunt=1e12"`` in ``signoff/quantizer.toml``), which halved the time of a run. Note that KLU alone stalled one of the 49 runs (tt sample 30 of the layout with the equalizer): its fine ramp did not pass 50 ns in 40 s, where the default solver took 147 s for the whole run. A 1 TΩ shunt on every node removes the stall, and the run then takes 57 s and gives the same -0.90 mV.
+The offset bench runs 49 times in a sign-off: 30 samples at tt, 5 at each of ss_hot, ss_cold and ff_cold, and one run without mismatch at each of the four corners. On the extracted comparator (parasitics "rc", about 1,500 resistors) a clock cycle costs about seven times what it costs on the schematic. Two changes keep the sign-off inside the CI hour. The ramp was cut from 55 to 39 cycles (4 mV coarse and 0.2 mV fine steps), and ngspice solves with KLU (``options = "klu rshunt=1e12 pivrel=0.01"`` in ``signoff/quantizer.toml``), which halved the time of a run. Note that KLU alone stalled one of the 49 runs (tt sample 30 of the layout with the equalizer): its fine ramp did not pass 50 ns in 40 s, where the default solver took 147 s for the whole run. A 1 TΩ shunt on every node removes the stall, and the run then takes 57 s and gives the same -0.90 mV. The pivot tolerance of 0.01 is needed by the trimmed comparator (next sections). It leaves the offsets of the five tt samples below unchanged and costs the comparator's offset runs about 17 % more CPU (34.2 s against 29.2 s for tt sample 1, run side by side).
 
 .. list-table:: Extracted comparator, ``signoff run -j 2 signoff/quantizer.toml`` at commit 8736ffb
    :header-rows: 1
@@ -30,11 +30,11 @@ The offset bench runs 49 times in a sign-off: 30 samples at tt, 5 at each of ss_
 
 A clean clone of commit 31f073d, run by ``.ci/run`` with CI=true and an empty HOME on two cores (``taskset -c 0,1``), took 206 s for the tests and 1,531 s for the sign-off of both comparator cells, with 2,632 s of offset runs. The whole job stayed near half an hour, inside the CI hour.
 
-The offset bench is over its budget by a factor of 4.4. The budget assumed 54 ms for a 25 ns cycle, and a cycle of the extracted comparator costs about 1.4 s. CI prints this table's offset line from each run (``sugtrim offset-summary``).
+The offset bench is over its budget by a factor of 4.4. The budget assumed 54 ms for a 25 ns cycle, and a cycle of the extracted comparator costs about 1.4 s. CI prints the offset bench's runs against this budget on each run (``sugtrim offset-summary``). signoff records no CPU time for a single run, so the summary gives each run's wall time, from the write of its deck to the last write of its log, and the wall time of the whole spec check from ``report.json``. With one ngspice thread a run and no more runs than cores, the wall time is at least the CPU time.
 
 The d_cosim bench of the whole quantizer (``make cosim``, four conversions, 900 ns at a 50 ps maximum step) took 891 s of ngspice on one thread. CI does not run it.
 
-The schematic runs below came first.
+The schematic runs below came first, on the first version of the offset bench, whose ramps took 55 cycles.
 
 .. list-table::
    :header-rows: 1
@@ -55,7 +55,7 @@ The schematic runs below came first.
      - 10.5 s
 
 An offset run costs about 0.23 s of CPU a 25 ns clock cycle, model loading included. The
-bench prints the number of cycles it simulated as ``offset.cycles``: 55, or 33 when the coarse
+bench prints the number of cycles it simulated as ``offset.cycles``. The bench of today gives 39, or 17 when the coarse
 ramp finds no crossing. CI runs the offset bench 49 times, which comes to about 11
 CPU-minutes on the schematic. That is already above the 10 minutes that the budget gives the
 offset rows.
@@ -71,37 +71,98 @@ You can repeat the measurements from the project root with these commands:
 The ngspice time is that of ``ngspice -b run.sp`` in a copy of the run folder, made as in
 the next section.
 
+Extracted trimmed comparator
+----------------------------
+
+No bench runs on ``comparator_trim`` yet, but the calibration and quantizer benches will. Its tap strips were first contacted along their whole length. Magic joins every tap licon of the trim array through one substrate sheet, and signoff reduces the network to the nodes that devices and capacitors use, so the vss net of that layout came out as 49,253 resistors among 755 nodes, some tied to 274 others. The strips are now contacted by single licons at most 20 µm apart (``TAP_PITCH`` in ``sugtrim/layout/trim.py``). Every diffusion of the array stays within the 15 µm latch-up reach of a contact, and the comparator's own layout is unchanged.
+
+The table counts the elements of each extracted netlist and gives the cost of a transient of it at tt. The deck includes the kit's models and options as signoff's run decks do, drives the cell as ``benches/offset.sp`` does with ±4 mV that changes sign every cycle, holds the trim code at 10000 with ``cal`` low, and runs ``tran 25n 100n 0 200p`` on one ngspice thread. The CPU time is ngspice's analysis time from ``rusage all``, without model loading. The two slow runs were cut short, as the table says. The netlists after the change come from ``signoff run signoff/quantizer.toml --only drc,lvs,pex`` on the working tree on top of commit 72ed869, and the one before it from ``signoff extract signoff/quantizer.toml comparator_trim`` at commit 72ed869.
+
+.. list-table:: Extracted netlists at tt, options ``klu rshunt=1e12`` unless the row adds one
+   :header-rows: 1
+   :widths: 34 11 11 9 15 20
+
+   * - Netlist
+     - Resistors
+     - Capacitors
+     - Devices
+     - Newton iterations a time point
+     - CPU time a clock cycle
+   * - comparator
+     - 1,313
+     - 617
+     - 74
+     - 3.1
+     - 0.18 s
+   * - comparator_trim, strips contacted along their length
+     - 50,651
+     - 1,376
+     - 191
+     - 27 in the first 0.1 ns
+     - 15 min for the first 0.49 ns
+   * - comparator_trim, single tap contacts
+     - 3,354
+     - 1,376
+     - 191
+     - 39
+     - 266 s, one cycle
+   * - comparator_trim, strips contacted along their length, ``pivrel=0.01``
+     - 50,651
+     - 1,376
+     - 191
+     - 3.2
+     - 8.2 s
+   * - comparator_trim, single tap contacts, ``pivrel=0.01``
+     - 3,354
+     - 1,376
+     - 191
+     - 3.3
+     - 1.2 s
+
+The sparser netlist alone does not make the trimmed comparator cheap. With KLU at ngspice's default pivot tolerance (``pivrel`` of 0.001), the time step collapses and each time point takes about 40 Newton iterations, where ngspice's own sparse solver takes 3.3 on the same netlist. KLU refactors with the pivots of its last full factorization, and on this netlist those pivots lose accuracy as the time step changes. Adding ``pivrel=0.01`` to the options brings the iterations back to 3.3 and leaves the comparator at 0.18 s a cycle.
+
 Time-step check
 ---------------
 
 The benches run at a 50 ps maximum step. To check this step, the run decks of the five
-Monte Carlo samples at tt were run again at 10 ps.
+Monte Carlo samples at tt of the ``.ci/run`` of commit 04c8d25 (extracted comparator, parasitics
+"rc") were run again at 10 ps, with ``ngspice -b`` in copies of their run folders.
 
-.. list-table:: offset.pretrim_mv in mV
+.. list-table:: offset.pretrim_mv in mV, and CPU seconds of each run
    :header-rows: 1
 
    * - Sample
      - 50 ps
      - 10 ps
+     - CPU at 50 ps
+     - CPU at 10 ps
    * - 1
-     - -1.05
-     - -1.15
+     - 1.7
+     - 1.7
+     - 29.2
+     - 128.8
    * - 2
-     - 1.15
-     - 1.25
+     - -1.7
+     - -1.7
+     - 26.8
+     - 131.4
    * - 3
-     - -0.45
-     - -0.55
+     - 1.7
+     - 1.7
+     - 27.0
+     - 127.6
    * - 4
-     - 0.65
-     - 0.65
+     - -0.5
+     - -0.5
+     - 28.0
+     - 132.3
    * - 5
-     - -0.85
-     - -0.85
+     - 0.1
+     - 0.1
+     - 25.7
+     - 129.7
 
-The two steps agree within one step of the fine ramp (0.1 mV), and the 50 ps runs read
-0.1 mV closer to zero where they differ. One run costs about 46 s of CPU at 10 ps, against
-about 12 s at 50 ps.
+The two steps give the same offsets, and a run costs about 4.8 times more CPU at 10 ps.
 
 To repeat the check on sample 1, copy its run folder after the ``--samples 5`` run above
 and change the maximum step of both transients:
@@ -118,4 +179,4 @@ and change the maximum step of both transients:
 
 Note that signoff selects ngspice's HSPICE compatibility mode itself, and its run folders
 hold no ``.spiceinit``. Without the one written above, ngspice reads the kit's models
-differently, and sample 1 gives -0.05 mV in place of -1.05 mV.
+differently, and an earlier run of sample 1 gave -0.05 mV in place of -1.05 mV.

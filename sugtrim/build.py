@@ -233,9 +233,6 @@ def layout_step(cell_name, sizes_path="build/netlist/sizes.json", out_dir="build
         path = drawing.write(cell, Path(out_dir) / f"{cell_name}.gds")
     except (ValueError, RoutingError) as error:
         raise SizingError(f"{failed}: {error}") from None
-    except StopIteration:
-        # The trim array looks up the tap bar under its vss strap with next(), which finds none for some unit lengths
-        raise SizingError(f"{failed}: the trim array's vss strap meets no tap bar at this trim.unit.l") from None
     return path, cell
 
 

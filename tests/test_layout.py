@@ -8,12 +8,13 @@ import pytest
 from sugtrim import build, cli
 from sugtrim.netlist import elements, trim as trim_netlist
 from sugtrim.layout import comparator, place, trim
-from sugtrim.layout.layers import LABELS, index
+from sugtrim.layout.layers import LABELS, RULES, index
 from sugtrim.layout.place import DrawnFinger, Pin, Role
-from sugtrim.layout.primitives import Terminal
+from sugtrim.layout.primitives import TAP_GROUP, Terminal
 from sugtrim.layout.route import Router, RoutingError
 
 SPEC = "specs/quantizer.yaml"
+INPUT_CENTROID_LIMIT = 0.0025
 
 
 @pytest.fixture(scope="module")
@@ -59,9 +60,23 @@ def test_input_pair_centroids_coincide(drawn):
     _, _, fingers = drawn
     (ax, ay), (bx, by) = place.pair_centroids(fingers, "vinp", "vinn")
     print(f"vinp fingers at ({ax:.4f}, {ay:.4f}), vinn at ({bx:.4f}, {by:.4f})")
-    assert place.centroid_error(fingers, "vinp", "vinn") < 0.0025
+    assert place.centroid_error(fingers, "vinp", "vinn") < INPUT_CENTROID_LIMIT
     counts = Counter(one.gate for one in fingers if one.left != one.right and one.gate in ("vinp", "vinn"))
     assert counts == {"vinp": 2, "vinn": 2}
+
+
+def abba(shift):
+    """An ABBA input pair whose last vinp finger is moved right by shift um."""
+    return [DrawnFinger(0.0, 0.0, 10.0, 1.0, "vinp", "xp", "tail"), DrawnFinger(2.0, 0.0, 10.0, 1.0, "vinn", "tail", "xn"),
+            DrawnFinger(4.0, 0.0, 10.0, 1.0, "vinn", "xn", "tail"), DrawnFinger(6.0 + shift, 0.0, 10.0, 1.0, "vinp", "tail", "xp")]
+
+
+def test_input_centroid_limit_just_inside_and_just_past():
+    # one finger of two moves the centroid by half its shift
+    inside, past = place.centroid_error(abba(0.0049), "vinp", "vinn"), place.centroid_error(abba(0.0051), "vinp", "vinn")
+    print(f"centroid error {inside:.5f} um and {past:.5f} um against {INPUT_CENTROID_LIMIT} um")
+    assert inside < INPUT_CENTROID_LIMIT < past
+    assert place.centroid_error(abba(-0.0051), "vinp", "vinn") > INPUT_CENTROID_LIMIT
 
 
 def rows_of_two(fingers):
@@ -193,12 +208,15 @@ def test_router_joins_two_pins_and_refuses_a_walled_pin():
         walled.route(["a"])
 
 
-def test_missing_sizes_fail(tmp_path):
-    with pytest.raises(FileNotFoundError):
-        cli.main(["layout", "comparator", "--sizes", str(tmp_path / "none.json"), "--out", str(tmp_path)])
+def test_missing_sizes_fail(tmp_path, capsys):
+    assert cli.main(["layout", "comparator", "--sizes", str(tmp_path / "none.json"), "--out", str(tmp_path)]) == 1
+    missing = capsys.readouterr().err
+    assert f"sugtrim layout: {tmp_path / 'none.json'} is missing: run `sugtrim netlist`" in missing
     (tmp_path / "garbled.json").write_text('{"comparator": {"input": {"w": 22}}}')
-    with pytest.raises(KeyError):
-        cli.main(["layout", "comparator", "--sizes", str(tmp_path / "garbled.json"), "--out", str(tmp_path)])
+    assert cli.main(["layout", "comparator", "--sizes", str(tmp_path / "garbled.json"), "--out", str(tmp_path)]) == 1
+    error = capsys.readouterr().err
+    print(f"missing sizes: {missing.strip()}\nincomplete sizes: {error.strip()}")
+    assert f"sugtrim layout: {tmp_path / 'garbled.json'}: comparator.replica_input: missing" in error
     assert not (tmp_path / "comparator.gds").exists()
 
 
@@ -288,6 +306,49 @@ def test_moved_trim_unit_is_caught(trimmed):
         trim.check_centroids(moved)
 
 
+def test_trim_taps_are_contacted_in_small_groups_within_reach(trimmed):
+    _, layout, _ = trimmed
+    array = layout.cell("trim_array")
+    contacts = trim.check_tap_contacts(trim.tap_contacts(layout, array))
+    rows = Counter(round(one.y, 3) for one in contacts)
+    print(f"{len(contacts)} tap contacts of at most {max(one.licons for one in contacts)} licons, {sorted(rows.values())} a row")
+    assert len(rows) == len(trim.UNIT_ROWS)
+    assert all(count >= 3 for count in rows.values())
+    assert trim.untapped_diffusion(layout, array).is_empty()
+
+
+def tap_strip(licons, diffusion_right=None):
+    """A tap strip with one li1 piece over a run of licons from x = 0.205 um, and with diffusion_right (nm) a
+    diffusion above it that ends there."""
+    layout = db.Layout()
+    layout.dbu = 0.001
+    cell = layout.create_cell("case")
+    cell.shapes(index(layout, "tap")).insert(db.Box(0, 0, 5000, 410))
+    for number in range(licons):
+        cell.shapes(index(layout, "licon")).insert(db.Box(205 + 340 * number, 120, 375 + 340 * number, 290))
+    cell.shapes(index(layout, "li1")).insert(db.Box(120, 120, 460 + 340 * (licons - 1), 290))
+    if diffusion_right is not None:
+        cell.shapes(index(layout, "diff")).insert(db.Box(1000, 1000, diffusion_right, 2000))
+    return layout, cell
+
+
+def test_tap_contact_of_the_bound_passes_and_one_licon_more_fails():
+    contacts = trim.check_tap_contacts(trim.tap_contacts(*tap_strip(TAP_GROUP)))
+    print(f"at the bound: {contacts}")
+    with pytest.raises(ValueError, match=f"holds {TAP_GROUP + 1} licons, more than {TAP_GROUP}"):
+        trim.check_tap_contacts(trim.tap_contacts(*tap_strip(TAP_GROUP + 1)))
+    with pytest.raises(ValueError, match="no tap contacts"):
+        trim.check_tap_contacts([])
+
+
+def test_diffusion_at_the_reach_is_tapped_and_5_nm_past_is_not():
+    centre = 290
+    assert trim.untapped_diffusion(*tap_strip(1, centre + RULES["latchup"])).is_empty()
+    past = trim.untapped_diffusion(*tap_strip(1, centre + RULES["latchup"] + 5))
+    print(f"untapped just past the reach: {past}")
+    assert past.area() == 5 * 1000
+
+
 def unit_fingers(cells, body="vss"):
     """Fingers of unit stacks of two, one cell a drain net, each unit at (x, 0) and (x, 1), with a switch
     finger on every drain. cells maps a drain net to the x of its units."""
@@ -341,10 +402,18 @@ def test_trim_plan_must_place_every_unit_once():
         trim.check_plan(trim.UNIT_ROWS[:-1] + ("444",), counts)
 
 
-def test_missing_trim_sizes_fail(tmp_path):
-    with pytest.raises(FileNotFoundError):
-        cli.main(["layout", "comparator_trim", "--sizes", str(tmp_path / "none.json"), "--out", str(tmp_path)])
-    (tmp_path / "core_only.json").write_text('{"comparator": {"input": {"w": 20, "l": 1, "nf": 2}}}')
-    with pytest.raises(KeyError):
-        cli.main(["layout", "comparator_trim", "--sizes", str(tmp_path / "core_only.json"), "--out", str(tmp_path)])
+def test_missing_trim_sizes_fail(tmp_path, capsys):
+    import json
+    from pathlib import Path
+
+    assert cli.main(["layout", "comparator_trim", "--sizes", str(tmp_path / "none.json"), "--out", str(tmp_path)]) == 1
+    missing = capsys.readouterr().err
+    assert f"sugtrim layout: {tmp_path / 'none.json'} is missing: run `sugtrim netlist`" in missing
+    core = json.loads((Path(__file__).parent / "cases" / "trim_sizes.json").read_text())
+    del core["trim"]
+    (tmp_path / "core_only.json").write_text(json.dumps(core))
+    assert cli.main(["layout", "comparator_trim", "--sizes", str(tmp_path / "core_only.json"), "--out", str(tmp_path)]) == 1
+    error = capsys.readouterr().err
+    print(f"missing sizes: {missing.strip()}\nno trim sizes: {error.strip()}")
+    assert f"sugtrim layout: {tmp_path / 'core_only.json'}: trim: missing" in error
     assert not (tmp_path / "comparator_trim.gds").exists()

@@ -9,7 +9,7 @@ import pytest
 
 from sugtrim.layout.layers import LABELS, LAYERS, index
 from sugtrim.layout.metal import pin, via_stack
-from sugtrim.layout.primitives import Finger, guard_ring, interdigitate, mosfet, mosfet_row, place
+from sugtrim.layout.primitives import TAP_GROUP, Finger, guard_ring, interdigitate, mosfet, mosfet_row, place
 
 PAIR = {"A": ("inp", "outn"), "B": ("inn", "outp")}
 
@@ -57,6 +57,9 @@ def test_least_sizes_pass_and_just_below_fail():
     (dict(gate_side="left"), "gate_side"),
     (dict(dummies=-1), "dummies = -1"),
     (dict(body=""), "every net must be a name"),
+    (dict(tap="ring", tap_pitch=5), "tap_pitch needs tap='strip'"),
+    (dict(tap_pitch=0), "not positive"),
+    (dict(tap_pitch=2.0025), "not on the 5 nm grid"),
 ])
 def test_bad_arguments_raise(arguments, message):
     chosen = dict(model="nfet_01v8", w=1, l=0.15, nf=2, body="vss") | arguments
@@ -146,6 +149,32 @@ def test_far_tap_strip_raises():
     with pytest.raises(ValueError, match="use tap='ring'"):
         mosfet(new_layout(), "row", "nfet_01v8", 20, 1, nf=2, body="vss")
     assert mosfet(new_layout(), "row", "nfet_01v8", 20, 1, nf=2, body="vss", tap="ring").box.height() > 20
+
+
+def tap_licons(drawn):
+    return sorted((one.bbox() for one in (region(drawn, "licon") & region(drawn, "tap")).each()), key=lambda box: box.left)
+
+
+def test_tap_strip_is_contacted_in_groups_with_a_pitch():
+    along = tap_licons(mosfet(new_layout(), "row", "nfet_01v8", 1, 10, nf=4, body="vss"))
+    drawn = mosfet(new_layout(), "row", "nfet_01v8", 1, 10, nf=4, body="vss", tap_pitch=12)
+    grouped = tap_licons(drawn)
+    centres = [box.center().x / 1000 for box in grouped]
+    pieces = region(drawn, "li1").interacting(region(drawn, "tap"))
+    print(f"{len(along)} tap licons along the strip, {len(grouped)} with tap_pitch 12 at {centres}, {pieces.count()} li1 pieces")
+    assert len(along) > 100
+    assert len(grouped) == 4 * TAP_GROUP and pieces.count() == 4
+    assert all(later - earlier <= 12 for earlier, later in zip(centres, centres[1:]))
+    assert centres[0] <= 6 and drawn.box.width() - centres[-1] <= 6
+
+
+def test_tap_groups_reach_the_diffusion_just_inside_and_fail_just_past():
+    # One group in the middle of the strip; 28.96 um is the longest finger whose diffusion it still reaches
+    drawn = mosfet(new_layout(), "row", "nfet_01v8", 1, 28.96, nf=1, body="vss", tap_pitch=40)
+    assert len(tap_licons(drawn)) == TAP_GROUP
+    print(f"one group reaches a {drawn.box.width():.3f} um row")
+    with pytest.raises(ValueError, match="from a tap contact"):
+        mosfet(new_layout(), "row", "nfet_01v8", 1, 28.965, nf=1, body="vss", tap_pitch=40)
 
 
 def test_place_pin_and_via_stack():

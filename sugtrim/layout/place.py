@@ -173,10 +173,12 @@ def finger_width(w: float, nf: int) -> float:
 
 
 def dummy(layout: db.Layout, name: str, model: str, w: float, l: float, rail: str, gate_side: str,
-          tap: str | None = None) -> Drawn:
+          tap: str | None = None, tap_pitch: float | None = None) -> Drawn:
     """A one-finger diffusion whose gate, source and drain are all on rail, joined in met1, for the end of a row.
-    LVS drops it, since all its terminals are on one net. tap "strip" gives it its own tap beyond the diffusion."""
-    drawn = mosfet_row(layout, name, model, w, l, [Finger(rail, rail, rail)], rail, tap=tap, rails=False, gate_side=gate_side)
+    LVS drops it, since all its terminals are on one net. tap "strip" gives it its own tap beyond the diffusion,
+    contacted in groups with tap_pitch as in mosfet_row."""
+    drawn = mosfet_row(layout, name, model, w, l, [Finger(rail, rail, rail)], rail, tap=tap, rails=False, gate_side=gate_side,
+                       tap_pitch=tap_pitch if tap else None)
     diffusion = _layer_box(drawn.cell, "diff")
     shapes = drawn.shapes(rail, "met1")
     bar = next(box for box in shapes if box.top <= diffusion.bottom or box.bottom >= diffusion.top)
@@ -193,7 +195,7 @@ def dummy(layout: db.Layout, name: str, model: str, w: float, l: float, rail: st
 
 def row(layout: db.Layout, name: str, model: str, w: float, l: float, segments: list[list[Finger]], body: str,
         dummies: bool = False, rail: str | None = None, gate_side: str = "bottom", tap: str = "strip",
-        rails: bool = True, dummy_tap: str | None = None, level_taps: bool = False) -> Row:
+        rails: bool = True, dummy_tap: str | None = None, level_taps: bool = False, tap_pitch: float | None = None) -> Row:
     """Draw diffusions side by side in a new cell, one mosfet_row each, with their diffusions level.
 
     With dummies, a dummy diffusion tied wholly to rail (default body) ends the row on both sides, with its own
@@ -201,7 +203,8 @@ def row(layout: db.Layout, name: str, model: str, w: float, l: float, segments: 
     the row, so that the gaps between parts close. tap is "strip" (each part's own) or "ring" (one guard ring
     around the row); a row too tall for a strip within the latch-up distance gets a ring. Without rails, the
     parts' sources and drains keep only their met1 stripes. With level_taps, every part's tap strip lies as far
-    from its diffusion as the farthest one, so that the tap implants line up."""
+    from its diffusion as the farthest one, so that the tap implants line up. With tap_pitch (um), every tap strip
+    is contacted in groups at most that far apart (see mosfet_row); a ring is contacted all round."""
     full, polarity = model_name(model)
     if tap not in ("strip", "ring"):
         raise ValueError(f"tap = {tap!r} must be 'strip' or 'ring'")
@@ -213,16 +216,18 @@ def row(layout: db.Layout, name: str, model: str, w: float, l: float, segments: 
     try:
         for number, fingers in enumerate(segments):
             parts.append(mosfet_row(layout, f"{name}_{number}", model, w, l, fingers, body, gate_side=gate_side,
-                                    tap=tap if tap == "strip" else None, rails=rails, rail_levels=levels))
+                                    tap=tap if tap == "strip" else None, rails=rails, rail_levels=levels,
+                                    tap_pitch=tap_pitch if tap == "strip" else None))
     except ValueError as error:
         if tap != "strip" or "tap" not in str(error):
             raise
         for part in parts:
             layout.delete_cell(part.cell.cell_index())
-        return row(layout, name, model, w, l, segments, body, dummies, rail, gate_side, "ring", rails, dummy_tap, level_taps)
+        return row(layout, name, model, w, l, segments, body, dummies, rail, gate_side, "ring", rails, dummy_tap, level_taps,
+                   tap_pitch)
     if dummies:
-        parts = ([dummy(layout, f"{name}_dl", model, w, l, rail, gate_side, dummy_tap)] + parts
-                 + [dummy(layout, f"{name}_dr", model, w, l, rail, gate_side, dummy_tap)])
+        parts = ([dummy(layout, f"{name}_dl", model, w, l, rail, gate_side, dummy_tap, tap_pitch)] + parts
+                 + [dummy(layout, f"{name}_dr", model, w, l, rail, gate_side, dummy_tap, tap_pitch)])
 
     # Place the parts left to right, diffusions level
     cell = layout.create_cell(name)

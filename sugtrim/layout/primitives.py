@@ -25,6 +25,7 @@ RAIL_END = RULES["via"] // 2 + RULES["met2_via_end"]
 RAIL_PITCH = RAIL + 200
 TAP = RULES["licon"] + 2 * RULES["tap_licon_end"]
 TAP_INSET = 40
+TAP_GROUP = 1
 CLEAR = 250
 RING_MARGIN = 400
 
@@ -178,16 +179,45 @@ def _via(sketch: _Sketch, x: int, y: int):
     sketch.add("via", x - half, y - half, x + half, y + half)
 
 
-def _tap_bar(sketch: _Sketch, outer: db.Box) -> db.Box:
-    """A horizontal tap bar, TAP high, with licons, li1, mcon and met1. Returns the met1 box."""
+def _group_centres(low: int, high: int, spacing: int) -> list[int]:
+    """Centres of the fewest groups spread evenly over [low, high] (nm), at most spacing apart and at most
+    spacing / 2 from either end."""
+    if spacing <= 0:
+        raise ValueError(f"a group spacing of {spacing} nm is not positive")
+    count = max(1, -(-(high - low) // spacing))
+    return [grid_down(low + (high - low) * (2 * step + 1) / (2 * count)) for step in range(count)]
+
+
+def _tap_groups(outer: db.Box, spacing: int) -> list[int]:
+    """Centres of the licon groups along a tap bar, at most spacing apart."""
+    span = TAP_GROUP * RULES["licon"] + (TAP_GROUP - 1) * RULES["licon_space"]
+    reach = RULES["tap_licon_end"] + LI_END + span // 2
+    if outer.width() < 2 * reach:
+        raise ValueError(f"a tap strip {outer.width() / 1000} um long has no room for a group of {TAP_GROUP} licons")
+    return _group_centres(outer.left + reach, outer.right - reach, spacing)
+
+
+def _tap_bar(sketch: _Sketch, outer: db.Box, groups: list[int] | None = None) -> db.Box:
+    """A horizontal tap bar, TAP high, with licons, li1, mcon and met1. Returns the met1 box. The licons run along
+    the bar, or with groups sit TAP_GROUP at each of those centres, each group with its own li1 and mcons."""
     end, size = RULES["tap_licon_end"], RULES["licon"]
     sketch.add("tap", outer.left, outer.bottom, outer.right, outer.top)
     row = outer.bottom + end
-    for x in _cuts(outer.left + end + LI_END, outer.right - end - LI_END, size, RULES["licon_space"]):
-        sketch.add("licon", x, row, x + size, row + size)
-    sketch.add("li1", outer.left + end, row, outer.right - end, row + size)
-    for x in _cuts(outer.left + end, outer.right - end, RULES["mcon"], RULES["mcon_space"]):
-        sketch.add("mcon", x, row, x + RULES["mcon"], row + RULES["mcon"])
+    if groups is None:
+        for x in _cuts(outer.left + end + LI_END, outer.right - end - LI_END, size, RULES["licon_space"]):
+            sketch.add("licon", x, row, x + size, row + size)
+        sketch.add("li1", outer.left + end, row, outer.right - end, row + size)
+        for x in _cuts(outer.left + end, outer.right - end, RULES["mcon"], RULES["mcon_space"]):
+            sketch.add("mcon", x, row, x + RULES["mcon"], row + RULES["mcon"])
+    else:
+        span = TAP_GROUP * size + (TAP_GROUP - 1) * RULES["licon_space"]
+        for centre in groups:
+            first = centre - span // 2
+            for x in range(first, first + span, size + RULES["licon_space"]):
+                sketch.add("licon", x, row, x + size, row + size)
+            li = sketch.add("li1", first - LI_END, row, first + span + LI_END, row + size)
+            for x in _cuts(li.left, li.right, RULES["mcon"], RULES["mcon_space"]):
+                sketch.add("mcon", x, row, x + RULES["mcon"], row + RULES["mcon"])
     return sketch.add("met1", outer.left + TAP_INSET, outer.bottom + TAP_INSET, outer.right - TAP_INSET, outer.top - TAP_INSET)
 
 
@@ -247,7 +277,7 @@ def interdigitate(pattern: str, devices: dict[str, tuple[str, str]], source: str
 
 def mosfet_row(layout: db.Layout, name: str, model: str, w: float, l: float, fingers: list, body: str,
                dummies: int = 0, dummy_net: str | None = None, gate_side: str = "bottom",
-               tap: str | None = "strip", rails: bool = True, rail_levels: int = 0) -> Drawn:
+               tap: str | None = "strip", rails: bool = True, rail_levels: int = 0, tap_pitch: float | None = None) -> Drawn:
     """Draw one diffusion row of gate fingers in a new cell `name` of `layout`, and return it as a Drawn.
 
     model is nfet_01v8 or pfet_01v8 (with or without the sky130_fd_pr__ prefix); w and l are the width and
@@ -264,7 +294,9 @@ def mosfet_row(layout: db.Layout, name: str, model: str, w: float, l: float, fin
 
     tap is "strip" (a tap bar beyond the rails, and beyond rail_levels rails at least), "ring" (a tap ring
     around everything) or None. nfet rows get a ptap in psdm, pfet rows an ntap in nsdm, and pfet rows an
-    nwell around the diffusion and the tap.
+    nwell around the diffusion and the tap. A strip is contacted along its whole length, or with tap_pitch (um)
+    in groups of TAP_GROUP licons at most tap_pitch apart, which must still reach every part of the diffusion
+    within the latch-up distance.
 
     The cell's lower left corner is at (0, 0). Drawn.terminals maps each net to its met1 and met2 shapes."""
     full, polarity = model_name(model)
@@ -282,6 +314,9 @@ def mosfet_row(layout: db.Layout, name: str, model: str, w: float, l: float, fin
         raise ValueError(f"gate_side = {gate_side!r} must be 'bottom' or 'top'")
     if tap not in ("strip", "ring", None):
         raise ValueError(f"tap = {tap!r} must be 'strip', 'ring' or None")
+    if tap_pitch is not None and tap != "strip":
+        raise ValueError(f"tap_pitch needs tap='strip', not {tap!r}")
+    spacing = None if tap_pitch is None else grid_nm(tap_pitch, "tap_pitch")
     dummy_net = dummy_net or body
     if not all(isinstance(net, str) and net for one in fingers for net in (one.gate, one.left, one.right)) or not body:
         raise ValueError("every net must be a name")
@@ -412,7 +447,16 @@ def mosfet_row(layout: db.Layout, name: str, model: str, w: float, l: float, fin
         if bottom > RULES["latchup"]:
             raise ValueError(f"the far side of the diffusion is more than {RULES['latchup'] / 1000} um from the tap strip; use tap='ring'")
         outer = db.Box(0, bottom, extent, bottom + TAP)
-        tap_metal = [_tap_bar(sketch, outer)]
+        groups = None
+        if spacing is not None:
+            # Check the reach from the middle of the nearest group to the far corners of the diffusion
+            groups = _tap_groups(outer, spacing)
+            across = bottom + RULES["tap_licon_end"] + RULES["licon"] // 2
+            along = max([groups[0], extent - groups[-1]] + [(right - left) / 2 for left, right in zip(groups, groups[1:])])
+            if (across ** 2 + along ** 2) ** 0.5 > RULES["latchup"]:
+                raise ValueError(f"tap groups {tap_pitch} um apart leave diffusion more than {RULES['latchup'] / 1000} um "
+                                 "from a tap contact")
+        tap_metal = [_tap_bar(sketch, outer, groups)]
         sketch.add_region(tap_implant, db.Region(outer.enlarged(RULES["implant_diff"], RULES["implant_diff"])))
         well += outer
     elif tap == "ring":

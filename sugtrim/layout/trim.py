@@ -7,9 +7,9 @@ from collections import Counter, defaultdict
 
 import klayout.db as db
 
-from .layers import index
+from .layers import DBU, RULES, index
 from .place import DrawnFinger, Pin, Row, finger_width, place_row, row
-from .primitives import Finger, Terminal
+from .primitives import TAP_GROUP, Finger, Terminal
 from .route import snap
 
 # Two units a row, left unit then right unit, top row first. Rows i and 15 - i hold the same cells with left and
@@ -19,6 +19,10 @@ UNIT_ROWS = ("44", "33", "44", "22", "44", "33", "44", "01", "1c", "44", "33", "
 CELLS = {"0": "tc0", "1": "tc1", "2": "tc2", "3": "tc3", "4": "tc4", "c": "tcal"}
 STRAPS = ("vss", "tc0", "tc1", "tc2", "tc3", "tc4", "tcal", "ibias")
 CENTROID_TOLERANCE = 0.005
+# Contact the tap strips with single licons at most TAP_PITCH apart, within the latch-up reach. Magic joins every
+# tap licon of the array through one substrate sheet, so strips contacted along their length extract to a vss mesh
+# in which each node ties to hundreds of others.
+TAP_PITCH = 20.0
 
 ROW_GAP = 0.6
 STRAP = 0.4
@@ -91,7 +95,7 @@ def array(layout: db.Layout, cell, plan: tuple[str, ...] = UNIT_ROWS, body: str 
         left, right = (pool[CELLS[letter]].pop(0) for letter in line)
         fingers = left.fingers(drain_left=True) + right.fingers(drain_left=False)
         rows.append(row(layout, f"trim_row_{number}", first.model, w, l, [fingers], body, dummies=True,
-                        rails=False, dummy_tap="strip"))
+                        rails=False, dummy_tap="strip", tap_pitch=TAP_PITCH))
 
     # Stack the rows, top row first
     top = layout.create_cell("trim_array")
@@ -160,7 +164,9 @@ def _wire(top: db.Cell, placed: list[tuple[list[Pin], db.DBox]], body: str, bias
 
         # Tie the gate bar and the middle tap bar to their straps
         via_stack(bias, straps[bias], gate.center().y)
-        tap = next(box for box in taps if box.left < straps[body] < box.right)
+        tap = next((box for box in taps if box.left < straps[body] < box.right), None)
+        if tap is None:
+            raise ValueError(f"the {body} strap at x = {straps[body]:.3f} um meets no tap bar of its row")
         via_stack(body, straps[body], tap.center().y)
 
     # Draw the straps up past the top row
@@ -260,3 +266,48 @@ def check_centroids(fingers: list[DrawnFinger], sizes: tuple[int, ...] = (16, 8)
         raise ValueError(f"the {worst}-unit cell's centroid is {errors[worst]:.4f} um from the array middle, "
                          f"more than {tolerance} um")
     return errors
+
+
+@dataclasses.dataclass(frozen=True)
+class TapContact:
+    """The licons on tap under one piece of li1: their count and the centre of their box, in um."""
+
+    licons: int
+    x: float
+    y: float
+
+
+def _flat_region(layout: db.Layout, cell: db.Cell, layer: str) -> db.Region:
+    return db.Region(cell.begin_shapes_rec(index(layout, layer))).merged()
+
+
+def tap_contacts(layout: db.Layout, cell: db.Cell) -> list[TapContact]:
+    """The tap contacts of cell and below, one for each li1 piece that covers licons on tap."""
+    tap = _flat_region(layout, cell, "tap")
+    licons = _flat_region(layout, cell, "licon").inside(tap)
+    found = []
+    for piece in _flat_region(layout, cell, "li1").each():
+        under = licons.interacting(db.Region(piece))
+        if not under.is_empty():
+            centre = under.bbox().center()
+            found.append(TapContact(under.count(), centre.x * DBU, centre.y * DBU))
+    return sorted(found, key=lambda one: (round(one.y, 3), one.x))
+
+
+def check_tap_contacts(contacts: list[TapContact], largest: int = TAP_GROUP) -> list[TapContact]:
+    """Return contacts, raising ValueError when one of them holds more than largest licons."""
+    if not contacts:
+        raise ValueError("no tap contacts")
+    worst = max(contacts, key=lambda one: one.licons)
+    if worst.licons > largest:
+        raise ValueError(f"the tap contact at ({worst.x:.3f}, {worst.y:.3f}) um holds {worst.licons} licons, "
+                         f"more than {largest}")
+    return contacts
+
+
+def untapped_diffusion(layout: db.Layout, cell: db.Cell, reach: int = RULES["latchup"]) -> db.Region:
+    """Diffusion of cell and below that lies farther than reach (nm, along either axis, as Magic's latch-up rules
+    grow) from the centre of every licon on tap."""
+    tap = _flat_region(layout, cell, "tap")
+    licons = _flat_region(layout, cell, "licon").inside(tap)
+    return _flat_region(layout, cell, "diff") - licons.sized(reach - RULES["licon"] // 2)
