@@ -32,6 +32,9 @@ Ports
    * - dac_p[4:0], dac_n[4:0], dac_en[4:0]
      - in
      - per-group decisions and enables from the SAR logic
+   * - term_p, term_n
+     - in
+     - from the SAR logic after the sixth decision, high to send that side's terminating unit to vrefn
    * - cal
      - in
      - foreground calibration
@@ -44,6 +47,9 @@ Ports
    * - valid
      - out
      - the decision is valid; the SAR logic moves the DAC on its rising edge
+   * - topp, topn
+     - out
+     - top plates, which hold the residue after the sixth decision, scaled by the top-plate attenuation (0.80 to 0.82)
    * - vdd, vss
      - supply
      - 1.8 V and ground
@@ -75,6 +81,8 @@ Conversion with the SAR logic
 The SAR logic (``rtl/sar_logic.v``) steps through eight phases of one clock cycle each. ``track`` rises at the falling edge of ``clk`` in phase 7 and falls at the falling edge in phase 1, half a cycle before the first decision (the MSB) in phase 2. Decision k is captured at the rising edge of ``valid`` in phase k + 1, while the comparator's equalizer is on, and group 5 - k moves at once. When ``valid`` does not rise, the falling edge of ``clk`` captures the SR latch instead.
 
 When ``outp`` is high, group g of the positive side goes to vrefn (``dac_p`` low) and group g of the negative side to vrefp (``dac_n`` high), which lowers the top-plate difference by 2^g LSB.
+
+The sixth decision moves no group. It sends one terminating unit to vrefn instead, the positive side's when ``outp`` is high (``term_p``) and the negative side's when it is low (``term_n``). This moves the top-plate difference by half an LSB, so ``topp`` and ``topn`` then hold the residue, the input less the code centre, within ±0.5 LSB times the attenuation. The control is high from the capture of the sixth decision in phase 7 until ``track`` rises at the falling edge of ``clk`` in the same phase, so the loop filter must sample the top plates within that half cycle. At every other time both controls are low and the terminating units sit at vcm or track the input. When ``valid`` does not rise in phase 7, the falling edge of ``clk`` captures the sixth decision just as ``track`` rises, so the code is still right but that conversion leaves no residue. ``rtl/tb/tb_sar_logic.v`` checks the side and timing of both controls, and the residue of its DAC model over a ramp through all 64 codes.
 
 ``make cosim`` runs ``rtl/sar_logic.v`` in Icarus Verilog through ngspice's d_cosim against ``build/netlist/quantizer.spice`` at tt, with the trim at code 16. A run of ``benches/cosim/run.py`` on the sources of commit e907259 converted -0.9 V, -0.1 V, +0.3 V and +1.1 V to codes 8, 29, 40 and 61, which are their ideal codes, in 891 s of ngspice. It is too slow for CI, which builds the netlist but does not run this bench. The run covers tt only, without mismatch.
 

@@ -11,13 +11,13 @@ CAL_SOURCES = trim_cal.v tb/tb_trim_cal.v $(MODELS)
 LOOP_SOURCES = sar_logic.v trim_cal.v tb/tb_calibrate_convert.v $(MODELS)
 
 .PHONY: test bench sense tb_sar_logic tb_trim_cal tb_calibrate_convert \
-	sar_sign_swapped sar_falling_edge trim_rule_swapped clean
+	sar_sign_swapped sar_falling_edge sar_term_swapped sar_term_early trim_rule_swapped clean
 
 test: bench sense
 
 bench: tb_sar_logic tb_trim_cal tb_calibrate_convert
 
-sense: sar_sign_swapped sar_falling_edge trim_rule_swapped
+sense: sar_sign_swapped sar_falling_edge sar_term_swapped sar_term_early trim_rule_swapped
 
 # compile and run a bench: $(1) top, $(2) folder, $(3) sources
 define compile_run
@@ -69,6 +69,12 @@ sar_sign_swapped:
 
 sar_falling_edge:
 	$(call sense,sar_falling_edge,tb_sar_logic,$(SAR_SOURCES))
+
+sar_term_swapped:
+	$(call sense,sar_term_swapped,tb_sar_logic,$(SAR_SOURCES))
+
+sar_term_early:
+	$(call sense,sar_term_early,tb_sar_logic,$(SAR_SOURCES))
 
 trim_rule_swapped:
 	$(call sense,trim_rule_swapped,tb_trim_cal,$(CAL_SOURCES))

@@ -11,6 +11,8 @@ module sar_logic (
     output wire [4:0] dac_p,
     output wire [4:0] dac_n,
     output wire [4:0] dac_en,
+    output wire       term_p,
+    output wire       term_n,
     output reg  [5:0] decisions,
     output reg  [5:0] code,
     output reg        code_valid
@@ -19,6 +21,7 @@ module sar_logic (
     reg  [7:0] phase;
     reg        run;
     reg  [4:0] moved;
+    reg  [1:0] terminating;
 
     wire       capture = valid | ~clk;
     wire [5:0] select = {phase[2], phase[3], phase[4], phase[5], phase[6], phase[7]};
@@ -52,14 +55,23 @@ module sar_logic (
         if (~run | phase[0]) begin
             decisions <= 6'd0;
             moved <= 5'd0;
+            terminating <= 2'b00;
         end else begin
             decisions <= (decisions & ~select) | (select & {6{outp}});
             moved <= moved | select[5:1];
+            if (select[0])
+                terminating <= {outp, ~outp};
         end
     end
 
     assign dac_en = moved & {5{~track}};
     assign dac_n = decisions[5:1];
     assign dac_p = ~decisions[5:1];
+
+    // terminating units after the sixth decision
+    // Without a valid in phase 7, the falling edge of clk captures the sixth decision just as
+    // track rises, so that conversion leaves no residue.
+    assign term_p = terminating[1] & ~track;
+    assign term_n = terminating[0] & ~track;
 
 endmodule

@@ -9,12 +9,15 @@ module dac_model #(
     input  wire [4:0]  dac_p,
     input  wire [4:0]  dac_n,
     input  wire [4:0]  dac_en,
+    input  wire        term_p,
+    input  wire        term_n,
     input  wire [63:0] vin,
     output reg  [63:0] vtop
 );
 
     // The positive side's top plate drives the comparator's vinp. One unit on one side moves
-    // its top plate by half an LSB, and group g holds 2^g units.
+    // its top plate by half an LSB, and group g holds 2^g units. A terminating unit sits at vcm
+    // after sampling and goes to vrefn while its term input is high.
 
     real    sampled;
     real    level;
@@ -27,6 +30,7 @@ module dac_model #(
                 if (dac_en[group])
                     level = level + (1 << group) * LSB / 2.0
                             * ((dac_p[group] ? 1.0 : -1.0) - (dac_n[group] ? 1.0 : -1.0));
+            level = level - LSB / 2.0 * ((term_p ? 1.0 : 0.0) - (term_n ? 1.0 : 0.0));
             if (track | cal)
                 level = 0.0;
             vtop = $realtobits(level);
@@ -44,7 +48,7 @@ module dac_model #(
         update;
     end
 
-    always @(cal or track or dac_p or dac_n or dac_en)
+    always @(cal or track or dac_p or dac_n or dac_en or term_p or term_n)
         update;
 
 endmodule

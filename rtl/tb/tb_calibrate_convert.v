@@ -14,7 +14,7 @@ module tb_calibrate_convert;
     reg  start;
     real vin;
 
-    wire        outp, outn, valid, track, code_valid, cal, done;
+    wire        outp, outn, valid, track, term_p, term_n, code_valid, cal, done;
     wire [4:0]  dac_p, dac_n, dac_en, trim;
     wire [5:0]  decisions, code;
     wire [63:0] vtop;
@@ -24,13 +24,13 @@ module tb_calibrate_convert;
         .sigma($realtobits(0.0)), .hold_valid(1'b0), .outp(outp), .outn(outn), .valid(valid));
 
     dac_model #(.LSB(LSB)) dac (
-        .track(track), .cal(cal), .dac_p(dac_p), .dac_n(dac_n), .dac_en(dac_en),
-        .vin($realtobits(vin)), .vtop(vtop));
+        .track(track), .cal(cal), .dac_p(dac_p), .dac_n(dac_n), .dac_en(dac_en), .term_p(term_p),
+        .term_n(term_n), .vin($realtobits(vin)), .vtop(vtop));
 
     sar_logic sar (
         .clk(clk), .rst(rst), .enable(enable), .outp(outp), .valid(valid), .track(track),
-        .dac_p(dac_p), .dac_n(dac_n), .dac_en(dac_en), .decisions(decisions), .code(code),
-        .code_valid(code_valid));
+        .dac_p(dac_p), .dac_n(dac_n), .dac_en(dac_en), .term_p(term_p), .term_n(term_n),
+        .decisions(decisions), .code(code), .code_valid(code_valid));
 
     trim_cal calibration (
         .clk(clk), .rst(rst), .start(start), .outp(outp), .cal(cal), .trim(trim), .done(done));

@@ -10,6 +10,7 @@ module tb_sar_logic;
     localparam integer RAMP_POINTS = 3334;
     localparam integer RANDOM_POINTS = 200;
     localparam integer FALLBACK_POINTS = 30;
+    localparam real TIE = 1.0e-9;
 
     reg     clk;
     reg     rst;
@@ -22,7 +23,7 @@ module tb_sar_logic;
     reg     held;
     reg     monitoring;
 
-    wire        outp, outn, valid, track, code_valid;
+    wire        outp, outn, valid, track, term_p, term_n, code_valid;
     wire [4:0]  dac_p, dac_n, dac_en;
     wire [5:0]  decisions, code;
     wire [63:0] vtop;
@@ -33,13 +34,13 @@ module tb_sar_logic;
         .sigma($realtobits(0.0)), .hold_valid(hold_valid), .outp(outp), .outn(outn), .valid(valid));
 
     dac_model #(.LSB(LSB)) dac (
-        .track(track), .cal(1'b0), .dac_p(dac_p), .dac_n(dac_n), .dac_en(dac_en),
-        .vin($realtobits(vin)), .vtop(vtop));
+        .track(track), .cal(1'b0), .dac_p(dac_p), .dac_n(dac_n), .dac_en(dac_en), .term_p(term_p),
+        .term_n(term_n), .vin($realtobits(vin)), .vtop(vtop));
 
     sar_logic dut (
         .clk(clk), .rst(rst), .enable(enable), .outp(outp), .valid(valid), .track(track),
-        .dac_p(dac_p), .dac_n(dac_n), .dac_en(dac_en), .decisions(decisions), .code(code),
-        .code_valid(code_valid));
+        .dac_p(dac_p), .dac_n(dac_n), .dac_en(dac_en), .term_p(term_p), .term_n(term_n),
+        .decisions(decisions), .code(code), .code_valid(code_valid));
 
     always #12.5 clk = ~clk;
 
@@ -166,6 +167,100 @@ module tb_sar_logic;
             monitor_fail("DAC not at vcm when tracking ends");
     end
 
+    // watch the terminating units
+    integer term_moves;
+    integer term_moves_valid;
+    integer term_failures;
+    integer conversion_moves;
+    integer term_positive;
+    integer term_negative;
+    integer term_withheld;
+    integer term_missed;
+    integer term_wrong_side;
+    reg     moved_side;
+
+    task term_fail(input [8*48-1:0] what);
+        begin
+            term_failures = term_failures + 1;
+            if (term_failures <= 10)
+                $display("FAIL terminating units at %0.3f ns: %0s (phase %0d, track %b, term_p %b, term_n %b)",
+                         $realtime, what, phase_now, track, term_p, term_n);
+        end
+    endtask
+
+    always @(term_p or term_n) begin
+        if (monitoring) begin
+            if (term_p === 1'b1 && term_n === 1'b1)
+                term_fail("both sides at vrefn");
+            if (track) begin
+                if (term_p !== 1'b0 || term_n !== 1'b0)
+                    term_fail("term set while tracking");
+            end else if (term_p === 1'b1 || term_n === 1'b1) begin
+                term_moves = term_moves + 1;
+                conversion_moves = conversion_moves + 1;
+                moved_side = term_p;
+                if (phase_now != 7)
+                    term_fail("term set before the sixth decision");
+                else if (!(valid && $realtime == valid_rise))
+                    term_fail("term set away from the rising edge of valid");
+                else
+                    term_moves_valid = term_moves_valid + 1;
+                if (term_p !== outp)
+                    term_fail("term on the side opposite to outp");
+            end else if (!resetting) begin
+                term_fail("term cleared before tracking");
+            end
+        end
+    end
+
+    always @(posedge clk)
+        if (monitoring && track && (term_p !== 1'b0 || term_n !== 1'b0))
+            term_fail("term set while tracking");
+
+    always @(negedge track) begin
+        #0.001;
+        if (monitoring && (term_p !== 1'b0 || term_n !== 1'b0))
+            term_fail("term set when tracking ends");
+        conversion_moves = 0;
+    end
+
+    // side of each conversion
+    always @(negedge clk)
+        if (monitoring && code_valid === 1'b1) begin
+            if (withhold == 6) begin
+                if (conversion_moves == 0)
+                    term_withheld = term_withheld + 1;
+                else
+                    $display("FAIL terminating units: %0d moves in the conversion to code %0d with valid withheld in decision 6",
+                             conversion_moves, code);
+            end else if (conversion_moves != 1) begin
+                term_missed = term_missed + 1;
+                if (term_missed <= 5)
+                    $display("FAIL terminating units: %0d moves in the conversion to code %0d, expected 1",
+                             conversion_moves, code);
+            end else if (moved_side !== code[0]) begin
+                term_wrong_side = term_wrong_side + 1;
+                if (term_wrong_side <= 5)
+                    $display("FAIL terminating units: term_%0s in the conversion to code %0d, whose LSB is %b",
+                             moved_side ? "p" : "n", code, code[0]);
+            end else if (moved_side) begin
+                term_positive = term_positive + 1;
+            end else begin
+                term_negative = term_negative + 1;
+            end
+            conversion_moves = 0;
+        end
+
+    // residue 1 ns after the sixth decision
+    real residue;
+    reg  residue_taken;
+
+    always @(posedge term_p or posedge term_n) begin
+        #1;
+        residue = $bitstoreal(vtop);
+        residue_taken = 1'b1;
+    end
+
     // stop a run that hangs
     initial begin
         #2_000_000;
@@ -175,8 +270,8 @@ module tb_sar_logic;
     end
 
     integer n, k, c, expected, misses, before, seed;
-    integer previous_code, nonmonotonic, worst_code;
-    real    v, previous_v, error, worst_error;
+    integer previous_code, nonmonotonic, worst_code, residues, residue_past, lowest_code, highest_code;
+    real    v, previous_v, error, worst_error, residue_low, residue_high;
     real    transition [1:63];
     reg     found [1:63];
     reg     seen [0:63];
@@ -201,6 +296,18 @@ module tb_sar_logic;
         monitor_failures = 0;
         resetting = 1'b0;
         resets_cleared = 0;
+        term_moves = 0;
+        term_moves_valid = 0;
+        term_failures = 0;
+        conversion_moves = 0;
+        term_positive = 0;
+        term_negative = 0;
+        term_withheld = 0;
+        term_missed = 0;
+        term_wrong_side = 0;
+        moved_side = 1'b0;
+        residue = 0.0;
+        residue_taken = 1'b0;
 
         // idle after reset
         $display("running idle after reset");
@@ -210,7 +317,7 @@ module tb_sar_logic;
         ok = 1'b1;
         repeat (24) begin
             @(negedge clk);
-            if (track !== 1'b1 || dac_en !== 5'd0 || code_valid !== 1'b0)
+            if (track !== 1'b1 || dac_en !== 5'd0 || term_p !== 1'b0 || term_n !== 1'b0 || code_valid !== 1'b0)
                 ok = 1'b0;
         end
         score(ok);
@@ -290,10 +397,42 @@ module tb_sar_logic;
         nonmonotonic = 0;
         previous_code = -1;
         previous_v = 0.0;
+        residues = 0;
+        residue_past = 0;
+        residue_low = 0.0;
+        residue_high = 0.0;
+        lowest_code = 63;
+        highest_code = 0;
         for (n = 0; n < RAMP_POINTS; n = n + 1) begin
             v = RAMP_START + n * RAMP_STEP;
+            residue_taken = 1'b0;
             convert(v, c);
             seen[c] = 1'b1;
+
+            // residue of inputs within full scale
+            if (v > -32 * LSB && v <= 32 * LSB) begin
+                residues = residues + 1;
+                error = residue - (v - (c - 31.5) * LSB);
+                if (!residue_taken || (residue < 0.0 ? -residue : residue) > LSB / 2.0 + TIE
+                        || (error < 0.0 ? -error : error) > TIE) begin
+                    residue_past = residue_past + 1;
+                    if (residue_past <= 5)
+                        $display("FAIL ramp: %0.6f V gives code %0d and residue %0.4f LSB (%0s), expected %0.4f LSB",
+                                 v, c, residue / LSB, residue_taken ? "taken" : "none",
+                                 (v - (c - 31.5) * LSB) / LSB);
+                end
+                if (residue_taken) begin
+                    if (residue / LSB < residue_low)
+                        residue_low = residue / LSB;
+                    if (residue / LSB > residue_high)
+                        residue_high = residue / LSB;
+                end
+                if (c < lowest_code)
+                    lowest_code = c;
+                if (c > highest_code)
+                    highest_code = c;
+            end
+
             if (previous_code >= 0) begin
                 if (c < previous_code) begin
                     nonmonotonic = nonmonotonic + 1;
@@ -347,6 +486,10 @@ module tb_sar_logic;
         score(ok);
         $display("%0s ramp: worst transition error %0.4f LSB at code %0d (limit 0.1 LSB), %0d past, %0d missing",
                  ok ? "PASS" : "FAIL", worst_error, worst_code, n, misses);
+        ok = residue_past == 0 && residues > 0;
+        score(ok);
+        $display("%0s ramp residue: %0d inputs within full scale, codes %0d to %0d, residue %0.4f to %0.4f LSB (limit +-0.5 LSB, the input less the code centre), %0d past",
+                 ok ? "PASS" : "FAIL", residues, lowest_code, highest_code, residue_low, residue_high, residue_past);
 
         // valid withheld in one decision
         for (withhold = 1; withhold <= 6; withhold = withhold + 1) begin
@@ -392,6 +535,17 @@ module tb_sar_logic;
         score(ok);
         $display("%0s DAC moves: %0d at the rising edge of valid, %0d at the falling edge of clk with valid withheld, %0d wrong",
                  ok ? "PASS" : "FAIL", moves_valid, moves_fall, monitor_failures);
+
+        // terminating units
+        ok = term_missed == 0 && term_wrong_side == 0 && term_positive > 0 && term_negative > 0;
+        score(ok);
+        $display("%0s terminating units: term_p in %0d conversions with the LSB high, term_n in %0d with it low, %0d on the wrong side, %0d without exactly one move",
+                 ok ? "PASS" : "FAIL", term_positive, term_negative, term_wrong_side, term_missed);
+        ok = term_failures == 0 && term_moves > 0 && term_moves_valid == term_moves
+             && term_withheld == FALLBACK_POINTS;
+        score(ok);
+        $display("%0s terminating units: %0d moves, %0d at the rising edge of valid in phase 7, none in %0d of %0d conversions with valid withheld in decision 6, %0d wrong",
+                 ok ? "PASS" : "FAIL", term_moves, term_moves_valid, term_withheld, FALLBACK_POINTS, term_failures);
 
         if (failures == 0) begin
             $display("RESULT PASS: %0d checks", checks);
