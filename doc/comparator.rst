@@ -66,12 +66,12 @@ Sizes
 Layout
 ------
 
-``sugtrim layout comparator`` draws the cell with klayout.db into ``build/gds/comparator.gds``. The input pair, the PMOS loads and the three latch pairs are ABBA rows, each with tied-off dummy fingers at both ends. Every port is a met3 pin labelled in the top cell. Each row's taps are placed by the generator, which refuses a row whose diffusion would lie more than 15 µm from its tap strip. Signoff's DRC judges the latch-up rules (LU.2 and LU.3 in Magic's full rules) on the drawn cell. DRC, LVS and extraction pass through ``signoff run signoff/quantizer.toml``, which gives 1419 µm² for the cell and 9094 µm² for the trimmed comparator.
+``sugtrim layout comparator`` draws the cell with klayout.db into ``build/gds/comparator.gds``. The input pair, the PMOS loads and the three latch pairs are ABBA rows, each with tied-off dummy fingers at both ends. Every port is a met3 pin labelled in the top cell. Each row's taps are placed by the generator, which refuses a row whose diffusion would lie more than 15 µm from its tap strip. Signoff's DRC judges the latch-up rules (LU.2 and LU.3 in Magic's full rules) on the drawn cell. DRC, LVS and extraction pass through ``signoff run signoff/quantizer.toml``.
 
 Operating point
 ---------------
 
-These figures come from ``sugtrim op --netlist build/extracted/comparator.spice`` on the netlist that ``signoff extract signoff/quantizer.toml comparator`` writes, as ``.ci/run`` ran it on a clean clone of commit 31f073d on two cores. The latch current is the StrongARM tail current averaged from 150 ps to 300 ps after ``clk`` rises.
+These figures come from ``sugtrim op --netlist build/extracted/comparator.spice`` on the netlist that ``signoff extract signoff/quantizer.toml comparator`` writes, as ``.ci/run`` ran it on a clean clone of commit d026d26, with the 20 µm equalizer. The latch current is the StrongARM tail current averaged from 150 ps to 300 ps after ``clk`` rises.
 
 .. list-table::
    :header-rows: 1
@@ -83,63 +83,63 @@ These figures come from ``sugtrim op --netlist build/extracted/comparator.spice`
    * - tt_m40
      - 39.91
      - 0.169
-     - 42.5
+     - 48.0
    * - tt_27
      - 39.94
-     - 0.200
-     - 47.9
+     - 0.201
+     - 55.1
    * - tt_85
      - 39.98
      - 0.225
-     - 51.8
+     - 59.8
    * - ss_m40
      - 39.86
      - 0.156
-     - 48.6
+     - 58.5
    * - ss_27
      - 39.91
-     - 0.187
-     - 57.1
+     - 0.188
+     - 69.6
    * - ss_85
      - 39.94
      - 0.212
-     - 62.2
+     - 75.2
    * - ff_m40
      - 39.95
      - 0.182
-     - 39.8
+     - 42.3
    * - ff_27
      - 39.98
      - 0.214
-     - 43.4
+     - 46.8
    * - ff_85
      - 40.10
-     - 0.238
-     - 46.5
+     - 0.239
+     - 50.7
    * - sf_m40
      - 39.95
      - 0.192
-     - 39.6
+     - 44.5
    * - sf_27
      - 39.97
-     - 0.223
-     - 44.9
+     - 0.224
+     - 51.3
    * - sf_85
      - 39.98
      - 0.248
-     - 48.3
+     - 55.5
    * - fs_m40
      - 39.85
      - 0.146
-     - 46.4
+     - 52.9
    * - fs_27
      - 39.91
-     - 0.177
-     - 52.0
+     - 0.178
+     - 60.2
    * - fs_85
      - 39.99
      - 0.202
-     - 56.4
+     - 65.3
 
 Offset before trim
 ------------------
@@ -160,31 +160,33 @@ The figures below come from the same CI run (``signoff run signoff/quantizer.tom
      - Greatest (mV)
    * - tt
      - 30
-     - 0.30
-     - 0.49
-     - 1.66
-     - -3.30
-     - 3.90
+     - -0.30
+     - -0.08
+     - 1.75
+     - -3.10
+     - 3.70
    * - ss_hot
      - 5
-     - 0.30
-     - 0.38
-     - 1.60
-     - -1.90
-     - 1.90
+     - -0.30
+     - -0.98
+     - 2.79
+     - -3.10
+     - 3.70
    * - ss_cold
      - 5
-     - 0.10
-     - 0.10
-     - 1.07
-     - -1.10
-     - 1.30
+     - -0.10
+     - -0.86
+     - 2.20
+     - -2.90
+     - 2.70
    * - ff_cold
      - 5
-     - 0.30
-     - 0.18
-     - 1.33
-     - -1.50
-     - 1.50
+     - -0.30
+     - -0.90
+     - 2.51
+     - -2.90
+     - 3.30
 
-The sizing predicts 1.39 mV at tt_27 (``doc/sizing.md``), 16 % below the 1.66 mV measured on 30 samples. Thirty samples give a sigma to about ±13 %, so the two are not yet shown to agree within the 25 % that the prediction row asks for. The 0.1 mV to 0.3 mV without mismatch is what is left of the routing offset described in ``doc/design_review.rst`` (S-2), within the 0.2 mV resolution of the fine ramp. An earlier layout without the equalizer, at commit 8736ffb, gave a sigma of 1.51 mV at tt and 0.10 mV without mismatch.
+The sizing predicts 1.40 mV at tt_27 (``doc/sizing.md``), 20 % below the 1.75 mV measured on 30 samples. Thirty samples give a sigma to about ±13 %, so the two are not yet shown to agree within the 25 % that the prediction row asks for. The samples at the other corners are the first five draws of the tt samples, which happen to read wide (-3.1 mV to +3.7 mV at tt too), so their sigmas say little on their own. The -0.1 mV to -0.3 mV without mismatch is what is left of the routing offset described in ``doc/design_review.rst`` (S-2), within the 0.2 mV resolution of the fine ramp. The layout with the 4 µm equalizer, at commit 31f073d, gave a sigma of 1.66 mV at tt and +0.1 mV to +0.3 mV without mismatch. Widening the equalizer changed the order in which the kit draws each device's mismatch, so no sample can be compared one for one between the two runs.
+
+The cell is 1510 µm² in this run (1419 µm² with the 4 µm equalizer), and the trimmed comparator 9094 µm².

@@ -36,7 +36,7 @@ First review
      - An NMOS-input StrongARM fed by the pre-amplifier output carries under 1 µA at cold and does not resolve in 12.5 ns.
      - blocks conversion at cold
      - PMOS-input StrongARM with outputs reset low, NOR SR latch.
-     - Built. ``sugtrim op`` on the extracted comparator prints the latch evaluation current at all 15 corners (39.6 µA at sf_m40 to 62.2 µA at ss_85 in the ``.ci/run`` of commit 31f073d, ``doc/comparator.rst``). CI runs it through ``make op``.
+     - Built. ``sugtrim op`` on the extracted comparator prints the latch evaluation current at all 15 corners (42.3 µA at ff_m40 to 75.2 µA at ss_85 in the ``.ci/run`` of commit d026d26, ``doc/comparator.rst``). CI runs it through ``make op``.
    * - DR-5
      - Transmission-gate input and top-plate switches distort at slow-cold (SNDR 30.3 dB at sf -40 °C with an ideal quantizer).
      - blocks SNDR at cold
@@ -76,7 +76,7 @@ First review
      - The tail node sits at 0.11 V to 0.15 V, so a simple mirror gives 34 µA to 36 µA instead of 40 µA.
      - degrades margin
      - Input pair in low inversion, tail biased by a replica of its drain voltage, trim sized from the simulated tail current.
-     - Built. ``sugtrim op`` on the extracted comparator gives 39.85 µA to 40.10 µA of tail current with the tail drain at 0.146 V to 0.248 V over the 15 corners, in the ``.ci/run`` of commit 31f073d (``doc/comparator.rst``). ``sugtrim size`` sizes the trim unit from the simulated tail and gm at each corner.
+     - Built. ``sugtrim op`` on the extracted comparator gives 39.85 µA to 40.10 µA of tail current with the tail drain at 0.147 V to 0.248 V over the 15 corners, in the ``.ci/run`` of commit d026d26 (``doc/comparator.rst``). ``sugtrim size`` sizes the trim unit from the simulated tail and gm at each corner.
 
 Second review
 -------------
