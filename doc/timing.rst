@@ -28,7 +28,7 @@ The offset bench runs 49 times in a sign-off: 30 samples at tt, 5 at each of ss_
      - 44 CPU-minutes, 22 minutes of wall time
      - about 65 CPU-minutes for every part of the plan
 
-A clean clone of commit 31f073d, run by ``.ci/run`` with CI=true and an empty HOME on two cores (``taskset -c 0,1``), took 206 s for the tests and 1,531 s for the sign-off of both comparator cells, with 2,632 s of offset runs. The whole job stayed near half an hour, inside the CI hour.
+A clean clone of commit 31f073d, run by ``.ci/run`` with CI=true and an empty HOME on two cores (``taskset -c 0,1``), took 206 s for the tests and 1,531 s for the sign-off of both comparator cells, with 2,632 s of offset runs. The whole job stayed near half an hour, inside the CI hour. A clean clone of commit 862e655, run the same way, took 402 s for the tests and 1,190 s for the sign-off, 1,616 s in all. Its 49 offset runs took 2,078 s of wall time, the longest 68 s, and the spec check 1,063 s.
 
 The offset bench is over its budget by a factor of 4.4. The budget assumed 54 ms for a 25 ns cycle, and a cycle of the extracted comparator costs about 1.4 s. CI prints the offset bench's runs against this budget on each run (``sugtrim offset-summary``). signoff records no CPU time for a single run, so the summary gives each run's wall time, from the write of its deck to the last write of its log, and the wall time of the whole spec check from ``report.json``. With one ngspice thread a run and no more runs than cores, the wall time is at least the CPU time.
 
