@@ -106,12 +106,12 @@ The second review read the plan and the specification only, and simulated nothin
      - When tracking starts after a low sample, the bootstrapped gate reaches input plus VDD while the bottom plates are still at VREFN, about 3.0 V gate to drain on a 1.8 V device.
      - device stress
      - An unboosted transmission gate brings the bottom plates near the input before the boosted gate rises. A bench checks peak gate-source and gate-drain voltages for full-scale steps both ways.
-     - Fixed in the netlist at tt. ``tests/test_cells.py`` steps a switch group full scale both ways: the input switch peaks at 1.69 V gate to source and gate to drain, and the bootstrap's helper devices at 2.01 V for at most 35 ps. The other corners are not run yet. Pending: ``quantizer:spec:sndr*`` (the switch is part of the fft bench's quantizer).
+     - Fixed in the netlist. ``tests/test_switching.py`` steps the lean switching full scale both ways at tt, ss -40 °C and ff -40 °C: the input switches peak at 1.712 V to 1.718 V, and no other pair of terminals passes 1.9 V for more than 100 ps, apart from the drain-to-body junction of the gate pull-down's cascode (see CR-4).
    * - R2-4
      - The terminating unit never switches, so after the sixth decision the top plates still hold the error before it, and no port brings the top plates out. The error-feedback ADC cannot get the 6-bit residue.
      - blocks reuse
      - Top-plate ports, and one side's terminating unit switched by the sixth decision (half an LSB). ef_loop uses the residue that this switching leaves.
-     - Still open. The DAC is netlisted as the plan has it, with the terminating unit returning to vcm and never switching, because the fix changes the ports and needs its own review first. Pending: ``sugtrim:bench:ef_loop``.
+     - Fixed in the netlist and the logic (CR-3). ``topp`` and ``topn`` are ports, and ``term_p`` or ``term_n`` moves one side's terminating unit after the sixth decision. The ef_loop bench is not built yet. Pending: ``sugtrim:bench:ef_loop``.
    * - R2-5
      - The noise bench sizes its transient noise source from .noise on the pre-amplifier only, so the S-curve leaves out the latch noise (0.45 mV read where 0.54 mV is true).
      - misses failures
@@ -215,4 +215,39 @@ A review of the landed comparator, sizing and command line ran the tests, used t
      - blocks the calibration and quantizer benches
      - The trim array's tap strips are contacted by single licons at most 20 µm apart instead of along their length, which brings the netlist to 3,354 resistors. KLU also needs a pivot tolerance of 0.01 (``pivrel`` in ``signoff/quantizer.toml``), without which a time point takes about 40 Newton iterations on this netlist.
      - ``doc/timing.rst``: 1.2 s a clock cycle at tt against 0.18 s for the comparator. ``tests/test_layout.py`` checks the tap contacts of the trim array and their reach.
+
+Review of the lean switching
+----------------------------
+
+The plan's changes after the first landing were reviewed once before they were built (CR-1 to CR-5 in the plan's review). The rows below say what covers each in the project.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 12 26 26
+
+   * - ID
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - CR-1
+     - The bench table did not fit the CI hour at 1,495 MOSFETs and about 15 s of CPU a clock cycle.
+     - CI over 60 minutes
+     - One bootstrap a side, one decoder a group for both sides: 497 MOSFETs.
+     - ``tests/test_switching.py`` holds the count at 500 or fewer. ``doc/timing.rst``: 1.13 s a clock cycle at tt on the schematic against 4.14 s in the same deck before. The extracted quantizer is not drawn yet.
+   * - CR-3
+     - A terminating unit switched as one more group of the complementary decoder moves the residue by a whole LSB.
+     - blocks reuse
+     - Each side's terminating unit has its own control, term_p or term_n, and only the side that the sixth decision names goes to vrefn.
+     - ``rtl/tb/tb_sar_logic.v`` (side, timing and a residue within half an LSB over a ramp; fails on ``sar_term_swapped.patch`` and ``sar_term_early.patch``) and ``tests/test_switching.py`` (residue across code 40 within ±0.5 LSB times the attenuation; the wrong side reads -0.79 LSB and fails).
+   * - CR-4
+     - Two helper devices of the bootstrap held about 2.0 V drain to source while tracking and 2.6 V at its end.
+     - device stress
+     - A second cascode in the gate pull-down, no clamp sense of the boosted gate, and the bottom plate grounded before the gate is pulled down.
+     - ``tests/test_switching.py`` at tt, ss -40 °C and ff -40 °C, both step directions: worst 2.006 V drain to source for 37 ps, nothing above 1.9 V for more than 100 ps. The pull-down cascode's drain-to-body junction holds about 3.19 V while tracking, as the boosted gate does to the substrate in any bootstrap; the test bounds it at 3.4 V, so the rule of no pair above VDD is not met for that junction.
+   * - CR-5
+     - The top plates hold the error times the attenuation, and the port wiring lowers the attenuation budget, which had no margin.
+     - degrades the stretch row
+     - The residue's scale is stated in ``doc/quantizer.rst``, and the sizing counts 14 fF a side of port wiring (``top_plate_wiring_ff`` 24 fF), which grows the unit capacitor until the attenuation holds 0.800 at sf -40 °C.
+     - ``doc/sizing.md``. The ef_loop bench that divides by the extracted attenuation is not built yet. Pending: ``sugtrim:bench:ef_loop``.
 

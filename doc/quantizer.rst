@@ -54,6 +54,79 @@ Ports
      - supply
      - 1.8 V and ground
 
+Bottom-plate switching
+----------------------
+
+Every bottom plate has an input switch, a pre-charge transmission gate to its input, a vcm transmission gate and the reference switches (a PMOS to vrefp and an NMOS to vrefn, the terminating units vrefn only). One bootstrap a side drives the gates of all six input switches of that side, ``gp`` and ``gn``, because they share the input and the timing. Each binary group is one cell with both sides' plates and one decoder, because the two sides take complementary decisions: ``dac_p`` high sends the positive plate to vrefp and the negative plate to vrefn. Each side's terminating unit is a cell of its own, controlled by ``term_p`` or ``term_n``. The quantizer's own logic delays ``track`` for the top-plate switches to open first, closes the shared pre-charge, sequences both bootstraps and raises ``vok`` and ``h`` once both boosted gates are down.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Cell
+     - Copies
+     - MOSFETs each
+     - Contents
+   * - bootstrap
+     - 2
+     - 11
+     - capacitor CB and its charging PMOS, bottom-plate ground and input switch, the pass PMOS and its three helpers, and the gate pull-down MCU, MCL, MOFF with the pull-up MUP of their middle node ``m1``
+   * - group16 to group1
+     - 1 each
+     - 44
+     - 14 switches of both plates, the decoder (one NAND2, two NOR3, one NAND4 and three inverters)
+   * - terminal
+     - 2
+     - 24
+     - 6 switches and the decoder of one terminating unit
+   * - quantizer
+     - 1
+     - 74
+     - top-plate switches and drivers, track, pre-charge, boost and hold timing
+   * - comparator_trim, valid_delay
+     - 1 each
+     - 125 and 8
+     - trimmed comparator and the delay of ``valid``
+
+The quantizer holds 497 MOSFETs in all (``sugtrim netlist`` prints every cell's count), and ``tests/test_switching.py`` holds it at 500 or fewer.
+
+When ``track`` rises, the groups open their vcm and reference switches, and four delay stages later the pre-charge closes and brings every plate near its input. Two stages after that, the bootstrap connects its capacitor to the gate, which rises to the input plus about 1.7 V, and the pre-charge opens. When the boost ends, the bootstrap first grounds the capacitor's bottom plate while the pass device is still on, which brings the gate down to about VDD, and only a delay later pulls the gate to ground through the two cascodes MCU and MCL. The cascodes therefore never hold more than VDD, and ``m1`` stays at VDD through tracking, so it can be sensed as a logic node: the vcm switches close once ``m1`` of both sides is low. The delays that only matter when ``track`` rises are built from inverters whose device that turns on is long and narrow, because a long device that turns off fast kicks its output past the rail.
+
+``tests/test_switching.py`` steps the input full scale both ways at tt 27 °C, ss -40 °C and ff -40 °C, with each side's plates last at the reference opposite to the next input and the comparator stubbed, and checks every terminal pair of the 364 MOSFETs of the switching cells and the quantizer's own logic. A run on the working tree after commit 862e655 gave:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - Worst pair
+     - Longest above 1.9 V
+     - Cascode junction
+     - Least break-before-make gap
+     - Supply, tracking and holding
+   * - tt 27 °C
+     - MPCT2P drain-source 1.996 V, 12 ps above 1.9 V
+     - SW2.MRAPN gate-drain, 97 ps (1.950 V)
+     - 3.189 V
+     - 40 ps
+     - 0.112 µA and 0.052 µA
+   * - ss -40 °C
+     - MPCT0P drain-source 2.006 V, 37 ps above 1.9 V
+     - SW2.MRAPN gate-drain, 98 ps (1.936 V)
+     - 3.192 V
+     - 40 ps
+     - 0.089 µA and 0.065 µA
+   * - ff -40 °C
+     - MPCT2P drain-source 2.006 V, 12 ps above 1.9 V
+     - SW2.MRAPN gate-drain, 92 ps (1.946 V)
+     - 3.183 V
+     - 15 ps
+     - 0.078 µA and 0.064 µA
+
+The input switches peak at 1.712 V to 1.718 V gate to source and gate to drain. At every corner the plates come within 0.002 mV of the input by the end of two clock cycles of tracking and within 1 µV of vcm before the first decision, and the top plates within 0.21 mV of vcm. At tt the vrefp switch settles seven time constants 0.95 ns (16 units) and 1.41 ns (1 unit) after its gate falls, against 1.31 ns from the sizing.
+
+The residue test drives the quantizer at tt with the decisions of an ideal SAR for five inputs across code 40. While the comparator holds the sixth decision, the top-plate difference reads -0.395, -0.198, 0.000, +0.198 and +0.395 LSB times the attenuation (0.822), against -0.4, -0.2, 0, +0.2 and +0.4 ideally, and -0.423 to +0.425 LSB after the comparator has reset. The terminating unit switched on the wrong side reads -0.791 LSB, which fails the check.
+
+One clock cycle of the whole quantizer at tt on the schematic, at a 200 ps maximum step, costs 1.13 s of CPU (11.30 s for 10 cycles, 6,946 Newton iterations over 1,813 time points), against 4.14 s (41.37 s, 7,064 iterations over 1,817 time points) with the previous switching in the same deck.
+
 Rules that the parts keep
 -------------------------
 
@@ -63,11 +136,17 @@ Calibration mode
 Rounding cell
    The trim cells are steered between the two pre-amplifier outputs, so one code step moves the current difference by two units. The calibration-only cell is one whole unit, switched on at one output while ``cal`` is high, which shifts the threshold by half a step. The sign-only search then leaves at most half the local step (DR-1, R2-2).
 
-Input switch
-   The bootstrapped input switch must never see more than VDD from gate to source or gate to drain. An unboosted transmission gate brings the bottom plates near the input before the boosted gate rises, because the plates may still sit at vrefn or vrefp from the last conversion (R2-3). At tt the input switch peaks at 1.69 V gate to source and gate to drain for full-scale steps both ways (``tests/test_cells.py``).
+Device stress
+   No device of the switching, the quantizer's own logic included, may hold more than VDD + 0.1 V between any two of its terminals (gate to source, gate to drain, drain to source, and the body to the source and the drain), except for an edge spike of at most VDD + 0.25 V that stays above VDD + 0.1 V for at most 100 ps. The one exception is the drain of the pull-down's upper cascode MCU. It sits on the boosted gate, so its junction to the substrate holds the input plus VDD while tracking, as the boosted gate does in any bootstrap, and it is held below 3.4 V instead.
+
+Break-before-make
+   Each switch of a bottom plate closes only once the others of its plate are seen open. The vcm and reference switches sense each other's gates, and the vcm switches wait for both boosted gates to be pulled down and the pre-charge to be open (``vok``). The pre-charge closes a fixed delay after ``track`` rises (four of the six stages before ``late``), in which the reference and vcm switches open. ``dac_p`` and ``dac_n`` must be complements while a group's ``dac_en`` is high, because the decoder of a group does not sense its own two reference pairs against each other.
+
+Static current
+   Every logic node swings rail to rail while tracking and while holding, so the switching draws only leakage between the edges.
 
 Residue
-   The noise-shaping ADC needs the error left after all six bits. One side's terminating unit is switched by the sixth decision, which moves the top plates by half an LSB, and the top plates are brought out for the loop filter. This changes the ports above, so it will get a design review of its own before it is built (R2-4).
+   After the sixth decision, ``term_p`` or ``term_n`` sends one side's terminating unit to vrefn, which moves the top-plate difference by half an LSB (R2-4, CR-3). The residue on ``topp`` and ``topn`` is the input less the code centre times the attenuation, within ±0.5 LSB times the attenuation, both while the comparator holds the sixth decision and after it has reset. The sizing counts 14 fF a side for the wiring to the ports, 150 µm of minimum-width met3 at the kit's 12.37 aF/µm² and 40.99 aF/µm, in the top-plate parasitic (``top_plate_wiring_ff``, 24 fF with the wiring to the comparator).
 
 Decision capture
    The SAR logic captures ``outp`` on the rising edge of ``valid``. The comparator's own ``valid`` leads its outputs, so the quantizer delays it through the ``valid_delay`` cell, and ``valid`` must rise at least 0.25 ns after ``outp`` or ``outn`` crosses mid-supply at every corner (``tests/test_valid.py``, ``doc/comparator.rst``).
@@ -84,29 +163,83 @@ When ``outp`` is high, group g of the positive side goes to vrefn (``dac_p`` low
 
 The sixth decision moves no group. It sends one terminating unit to vrefn instead, the positive side's when ``outp`` is high (``term_p``) and the negative side's when it is low (``term_n``). This moves the top-plate difference by half an LSB, so ``topp`` and ``topn`` then hold the residue, the input less the code centre, within ±0.5 LSB times the attenuation. The control is high from the capture of the sixth decision in phase 7 until ``track`` rises at the falling edge of ``clk`` in the same phase, so the loop filter must sample the top plates within that half cycle. At every other time both controls are low and the terminating units sit at vcm or track the input. When ``valid`` does not rise in phase 7, the falling edge of ``clk`` captures the sixth decision just as ``track`` rises, so the code is still right but that conversion leaves no residue. ``rtl/tb/tb_sar_logic.v`` checks the side and timing of both controls, and the residue of its DAC model over a ramp through all 64 codes.
 
-``make cosim`` runs ``rtl/sar_logic.v`` in Icarus Verilog through ngspice's d_cosim against ``build/netlist/quantizer.spice`` at tt, with the trim at code 16. A run of ``benches/cosim/run.py`` on the sources of commit e907259 converted -0.9 V, -0.1 V, +0.3 V and +1.1 V to codes 8, 29, 40 and 61, which are their ideal codes, in 891 s of ngspice. It is too slow for CI, which builds the netlist but does not run this bench. The run covers tt only, without mismatch.
+``make cosim`` runs ``rtl/sar_logic.v`` in Icarus Verilog through ngspice's d_cosim against ``build/netlist/quantizer.spice`` at tt, with the trim at code 16, and reads each code and the residue 1 ns before ``track`` rises. ``benches/cosim/check.py`` passes a conversion whose code is within one code of the ideal and whose residue is within half an LSB. A run of ``benches/cosim/run.py`` on the working tree after commit 862e655, with the SAR logic of ccad01f, converted -0.9 V, -0.1 V, +0.3 V and +1.1 V to codes 8, 29, 40 and 61, which are their ideal codes, in 90 s to 144 s of ngspice over three runs (891 s with the previous switching). It is too slow for CI, which builds the netlist but does not run this bench. The run covers tt only, without mismatch.
+
+Read 1 ns before ``track`` rises, its residues were -15.24 mV, -5.08 mV, -15.24 mV and -5.08 mV, against -15.41 mV, -5.14 mV, -15.41 mV and -5.14 mV for the input less the code centre times the attenuation (0.822). The first and third inputs lie exactly on a code edge, where the residue is half an LSB.
 
 Supply current and area
 -----------------------
 
-``sugtrim size`` estimates the supply current at every corner from the netlist as it is drawn up (``sugtrim/estimates.py``). The comparator draws its tail, bias and trim currents, and its latch charges its nodes once a clock cycle. Each bottom-plate switch cell is held through the tracking phase in a transient, because an operating point cannot hold the bootstrap capacitor's charge. Its static current at vcm, vrefp and vrefn comes from operating points weighted by the time each state lasts in a conversion, and every net whose stored charge grows between two states draws that charge from the supply. The quantizer's own gates are counted the same way, with the switch cells' inputs as their load. The tracking phase is the largest part at fs 85 °C. The clamp MGSC charges the gate-sense node gsx in subthreshold, so gsx only reaches about 1.3 V by the end of tracking and the inverter GS1 conducts throughout, whereas its DC level with the bootstrap capacitor held at its charge is 1.58 V. A count of stored charge leaves out the short-circuit current of the gates while their inputs cross mid-supply, so the estimate reads about a fifth low against a transient.
+``sugtrim size`` estimates the supply current at every corner from the netlist as it is drawn up (``sugtrim/estimates.py``). The comparator draws its tail, bias and trim currents, and its latch charges its nodes once a clock cycle. The switching cells and the quantizer's own gates are held through the tracking phase in a transient, because an operating point cannot hold the bootstrap capacitors' charge. Their static current in each later state comes from operating points weighted by the time each state lasts in a conversion, and every net whose stored charge grows between two states draws that charge from the supply. A count of stored charge leaves out the short-circuit current of the gates while their inputs cross mid-supply, so the estimate reads about a sixth low against a transient.
 
-``tests/test_estimates.py`` checks the estimate at fs 85 °C, on the sizes of ``tests/cases/cells_sizes.json`` with the input at vcm, against transients over one conversion, and fails beyond 25 %:
+The table compares the estimate with a transient of the whole quantizer through one conversion at each corner (``python3 benches/supply/run.py``, on the sizes of a fresh ``sugtrim design`` of the working tree on top of commit 2e9f5bc with the lean switching of 497 MOSFETs). ``tests/test_estimates.py`` repeats the comparison at fs 85 °C and for one group cell, and fails beyond 25 %.
 
-.. list-table::
+.. list-table:: Supply current over one conversion, vdd and vrefp, on the schematic with the input at vcm
    :header-rows: 1
 
-   * - Compared
-     - Estimate
-     - Transient
+   * - Corner
+     - Transient (µA)
+     - Estimate (µA)
      - Ratio
-   * - 16-unit switch cell, vrefn to vrefp
-     - 1580 fC
-     - 1971 fC
-     - 0.80
-   * - quantizer, vdd and vrefp
-     - 143.6 µA
-     - 177.1 µA
-     - 0.81
+   * - tt_m40
+     - 86.5
+     - 73.0
+     - 0.84
+   * - tt_27
+     - 87.3
+     - 74.1
+     - 0.85
+   * - tt_85
+     - 89.8
+     - 75.8
+     - 0.84
+   * - ss_m40
+     - 86.2
+     - 72.8
+     - 0.84
+   * - ss_27
+     - 86.4
+     - 73.8
+     - 0.85
+   * - ss_85
+     - 89.3
+     - 74.8
+     - 0.84
+   * - ff_m40
+     - 87.1
+     - 73.2
+     - 0.84
+   * - ff_27
+     - 88.6
+     - 74.8
+     - 0.84
+   * - ff_85
+     - 95.8
+     - 79.7
+     - 0.83
+   * - sf_m40
+     - 84.6
+     - 71.8
+     - 0.85
+   * - sf_27
+     - 86.2
+     - 72.9
+     - 0.85
+   * - sf_85
+     - 88.0
+     - 74.1
+     - 0.84
+   * - fs_m40
+     - 87.1
+     - 74.5
+     - 0.86
+   * - fs_27
+     - 89.6
+     - 75.5
+     - 0.84
+   * - fs_85
+     - 92.5
+     - 78.0
+     - 0.84
 
-The area estimate gives every MOSFET finger its drawn footprint, its width grown by 0.68 µm of gate ends and its length by 0.29 µm of contacted diffusion, times a density of 4.40. Both figures and the density come from ``comparator.gds`` and ``comparator_trim.gds`` as drawn. Each capacitor array takes an odd array of 7 by 9 slots with its ring of dummy units at the unit's side plus 2 µm, and each bootstrap capacitor its plate plus the same spacing. The trimmed comparator comes to 9781 µm² against 9094 µm² drawn, and the quantizer to about 24,900 µm².
+The area estimate gives every MOSFET finger its drawn footprint, its width grown by 0.68 µm of gate ends and its length by 0.29 µm of contacted diffusion, times a density of 4.40. Both figures and the density come from ``comparator.gds`` and ``comparator_trim.gds`` as drawn. Each capacitor array takes an odd array of 7 by 9 slots with its ring of dummy units at the unit's side plus 2 µm, and each bootstrap capacitor its plate plus the same spacing. The trimmed comparator comes to 9781 µm² against 9094 µm² drawn, and the quantizer to 18,448 µm² with the lean switching (``doc/sizing.md``).

@@ -32,7 +32,28 @@ A clean clone of commit 31f073d, run by ``.ci/run`` with CI=true and an empty HO
 
 The offset bench is over its budget by a factor of 4.4. The budget assumed 54 ms for a 25 ns cycle, and a cycle of the extracted comparator costs about 1.4 s. CI prints the offset bench's runs against this budget on each run (``sugtrim offset-summary``). signoff records no CPU time for a single run, so the summary gives each run's wall time, from the write of its deck to the last write of its log, and the wall time of the whole spec check from ``report.json``. With one ngspice thread a run and no more runs than cores, the wall time is at least the CPU time.
 
-The d_cosim bench of the whole quantizer (``make cosim``, four conversions, 900 ns at a 50 ps maximum step) took 891 s of ngspice on one thread. CI does not run it.
+The d_cosim bench of the whole quantizer (``make cosim``, four conversions, 900 ns at a 50 ps maximum step) took 891 s of ngspice on one thread with the first switching, and 90 s to 144 s in three runs with the lean switching of 497 MOSFETs (working tree on top of commit ccad01f). CI does not run it.
+
+.. list-table:: Whole quantizer on the schematic at tt, 10 clock cycles at a 200 ps maximum step, one ngspice thread, ``rusage all``
+   :header-rows: 1
+
+   * - Switching
+     - MOSFETs
+     - CPU a clock cycle
+     - Newton iterations in 10 cycles
+     - Time points
+   * - one bootstrap and decoder a group and side
+     - 1,495
+     - 4.14 s
+     - 7,064
+     - 1,817
+   * - lean: one bootstrap a side, one decoder a group
+     - 497
+     - 1.13 s
+     - 6,946
+     - 1,813
+
+Both rows come from the same deck, run on the working tree on top of commit ccad01f with the netlist of each switching. The d_cosim bench at a 200 ps maximum step, compared with 50 ps by the top-plate voltage before each decision, is not run yet.
 
 The schematic runs below came first, on the first version of the offset bench, whose ramps took 55 cycles.
 

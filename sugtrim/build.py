@@ -118,6 +118,17 @@ def quantizer_netlists(design, data, out, generator):
     mos, caps = elements.flat_count(library, "quantizer")
     print(f"wrote {out / 'quantizer.spice'} ({mos} MOSFETs and {caps} MiM capacitors flat) "
           f"and {out / 'comparator_trim.spice'} ({len(by_name['comparator_trim'].elements)} devices)")
+
+    # count each cell's MOSFETs, its own and all its copies in the quantizer
+    copies = {cell.name: 0 for cell in library}
+    copies["quantizer"] = 1
+    for element in by_name["quantizer"].elements:
+        if isinstance(element, elements.Instance):
+            copies[element.subckt] += 1
+    for cell in library:
+        own = elements.flat_count(library, cell.name)[0]
+        print(f"  {cell.name}: {own} MOSFETs, {copies[cell.name]} in the quantizer, {own * copies[cell.name]} in all"
+              if cell.name != "quantizer" else f"  quantizer: {cell.count()[0]} MOSFETs of its own, {mos} flat")
     return library
 
 

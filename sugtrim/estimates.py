@@ -2,6 +2,7 @@
 
 import math
 from concurrent.futures import ThreadPoolExecutor
+from dataclasses import dataclass, field
 from pathlib import Path
 
 from sugtrim import equations as eq
@@ -9,7 +10,6 @@ from sugtrim import spice
 from sugtrim.equations import SizingError
 from sugtrim.kit import mim_parameters
 from sugtrim.netlist.elements import NFET, PFET, Capacitor, Cell, Instance, Mosfet, write_library
-from sugtrim.netlist.switches import PORTS as SWITCH_PORTS
 from sugtrim.netlist.trim import PORTS as COMPARATOR_PORTS
 from sugtrim.spice import SpiceError
 
@@ -17,19 +17,11 @@ TOP = "quantizer"
 GLUE = "quantizer_logic"
 RAILS = ("vdd", "vss")
 REFERENCES = {"vrefp": "vrefp_v", "vrefn": "vrefn_v", "vcm": "vcm_v"}
-
-# Control levels of a bottom-plate switch cell in each state it holds
-CONTROLS = ("trkb", "hold", "late", "en", "bit")
-STATES = {
-    "precharge": {"trkb": 0, "hold": 0, "late": 0, "en": 0, "bit": 0},
-    "vcm": {"trkb": 1, "hold": 1, "late": 0, "en": 0, "bit": 0},
-    "vrefp": {"trkb": 1, "hold": 1, "late": 0, "en": 1, "bit": 1},
-    "vrefn": {"trkb": 1, "hold": 1, "late": 0, "en": 1, "bit": 0},
-}
-TRACKING = {"trkb": 0, "hold": 0, "late": 1, "en": 0, "bit": 0}
+INPUTS = ("vinp", "vinn")
 EDGE_S = 0.1e-9
+TRACK_START_S = 1e-9
 
-# Inputs of the quantizer's own logic in each state; validc is the comparator's valid
+# Inputs of the quantizer's own logic in each of its states; validc is the comparator's valid
 GLUE_INPUTS = ("track", "cal", "validc")
 GLUE_STATES = {
     "track": {"track": 1, "cal": 0, "validc": 0},
@@ -37,13 +29,21 @@ GLUE_STATES = {
     "valid": {"track": 0, "cal": 0, "validc": 1},
 }
 
-# Operating points of the supply deck: the switch cells' state and the logic's state in each
-OPERATING_POINTS = (("precharge", "track"), ("vcm", "hold"), ("vrefp", "valid"), ("vrefn", "hold"))
+# Ports of a switching cell that move it: an enable, with the decision's two bits or
+# without them for a terminating unit, which only ever goes to vrefn.
+ENABLE, TERMINATE, BITS = "en", "term", ("bitp", "bitn")
+
+# Operating points: whether the moved cells have moved (a: bitp high, b: bitn high) and the logic's state
+OPERATING_POINTS = {"vcm": (None, "hold"), "valid": (None, "valid"), "a": ("a", "hold"), "b": ("b", "hold")}
+MOVES = ("a", "b")
 
 # Terminal charges and junction capacitances of a MOSFET at its operating point
 TERMINALS = {"qd": "drain", "qg": "gate", "qs": "source", "qb": "body"}
 JUNCTIONS = {"capbd": "drain", "capbs": "source"}
-PARAMETERS = tuple(TERMINALS) + tuple(JUNCTIONS) + ("cgg",)
+PARAMETERS = tuple(TERMINALS) + tuple(JUNCTIONS)
+
+# A supply that sources a little in an operating point only leaks through a junction, so it counts as none.
+LEAK_A = 1e-9
 
 # Parts of the supply estimate, the comparator's first
 PARTS = ("tracking", "static", "switched", "logic", "references")
@@ -65,7 +65,7 @@ def quantizer_library(spec, sizes):
 
 
 def glue_cell(library, top=TOP):
-    """The top cell's own logic as one cell: its devices and, flattened, every instance that is not a switch cell,
+    """The top cell's own logic as one cell: its devices and, flattened, every instance that is not a switching cell,
     a capacitor array or the comparator. Its ports are the nets it shares with the rest of the top cell."""
     cell = library[top]
     glue = Cell(GLUE, [])
@@ -98,61 +98,130 @@ def glue_cell(library, top=TOP):
 
 
 def _kind(library, instance):
-    """switch, array, comparator or logic, from the instanced cell's ports and elements."""
+    """switching, array, comparator or logic, from the instanced cell's ports, elements and pins.
+
+    A switching cell is any other cell on a reference, on vcm or on an input.
+    """
     if instance.subckt not in library:
         raise SizingError(f"no cell {instance.subckt} for {instance.name}")
     cell = library[instance.subckt]
-    if cell.ports == SWITCH_PORTS:
-        return "switch"
     if cell.ports == COMPARATOR_PORTS:
         return "comparator"
     if cell.elements and all(isinstance(element, Capacitor) for element in cell.elements):
         return "array"
+    if set(instance.pins) & (set(REFERENCES) | set(INPUTS)):
+        return "switching"
     return "logic"
 
 
-def switch_instances(library, top=TOP):
-    """Bottom-plate switch instances of the top cell, each with its cell."""
-    found = [(element, library[element.subckt]) for element in library[top].elements
-             if isinstance(element, Instance) and _kind(library, element) == "switch"]
-    if not found:
-        raise SizingError(f"{top} holds no bottom-plate switch cells")
+@dataclass
+class Member:
+    """One cell of the supply deck: its name, cell, deck net of each port, kind, and what moves it."""
+
+    name: str
+    cell: Cell
+    pins: dict
+    kind: str
+    decision: int = None
+    enable: str = None
+    bits: tuple = ()
+    plates: list = field(default_factory=list)
+
+    def net(self, net):
+        """Deck net of one of the cell's nets."""
+        return self.pins[net] if net in self.pins else f"x{self.name}.{net}".lower()
+
+
+def _deck_pins(name, ports, pins):
+    found = {}
+    for port, net in zip(ports, pins):
+        found[port] = "0" if net == "vss" else f"vdd_{name.lower()}" if net == "vdd" else net
     return found
 
 
-def switch_cells(library, top=TOP):
-    names = sorted({cell.name for _, cell in switch_instances(library, top)})
-    return [library[name] for name in names]
-
-
-def pin(instance, cell, port):
-    return instance.pins[cell.ports.index(port)]
-
-
 def decision_of(spec, instance, cell):
-    """The decision that moves this switch's group (group g moves on decision bits - 1 - g), or None when its enable is tied low."""
-    enable = pin(instance, cell, "en")
-    if enable == "vss":
-        return None
-    number = enable[len("dac_en"):]
-    if not enable.startswith("dac_en") or not number.isdigit():
-        raise SizingError(f"{instance.name}: enable on {enable}, not on a dac_en bit")
-    decision = spec.bits - 1 - int(number)
-    if not 1 <= decision < spec.bits:
-        raise SizingError(f"{instance.name}: group {number} is moved by no decision of {spec.bits}")
-    return decision
+    """The decision that moves a switching cell, or None when nothing moves it.
+
+    Group g moves on decision bits - 1 - g through its enable on dac_en<g>, and a
+    terminating unit on the last decision through its own enable.
+    """
+    pins = dict(zip(cell.ports, instance.pins))
+    if pins.get(ENABLE, "vss") != "vss":
+        enable = pins[ENABLE]
+        number = enable[len("dac_en"):]
+        if not enable.startswith("dac_en") or not number.isdigit():
+            raise SizingError(f"{instance.name}: enable on {enable}, not on a dac_en bit")
+        decision = spec.bits - 1 - int(number)
+        if not 1 <= decision < spec.bits:
+            raise SizingError(f"{instance.name}: group {number} is moved by no decision of {spec.bits}")
+        return decision
+    if pins.get(TERMINATE, "vss") != "vss":
+        return spec.bits
+    return None
 
 
-def plate_units(library, instance, cell, top=TOP):
-    """DAC units whose bottom plate is on this switch's plate."""
-    plate = pin(instance, cell, "plate")
+def plate_units(library, net, top=TOP):
+    """DAC units whose bottom plate is on a net of the top cell."""
     count = 0
     for element in library[top].elements:
-        if isinstance(element, Instance) and plate in element.pins and element.subckt in library:
+        if isinstance(element, Instance) and net in element.pins and _kind(library, element) == "array":
             array = library[element.subckt]
-            port = array.ports[element.pins.index(plate)]
-            count += sum(1 for unit in array.elements if isinstance(unit, Capacitor) and unit.bottom == port)
+            port = array.ports[element.pins.index(net)]
+            count += sum(1 for unit in array.elements if unit.bottom == port)
     return count
+
+
+def members(spec, library, top=TOP):
+    """The top cell's own logic and every switching cell, each a Member; the arrays as (instance, cell)."""
+    glue = library[GLUE]
+    found = [Member(GLUE, glue, _deck_pins(GLUE, glue.ports, glue.ports), "logic")]
+    arrays = []
+    for element in library[top].elements:
+        if not isinstance(element, Instance):
+            continue
+        kind = _kind(library, element)
+        cell = library[element.subckt]
+        if kind == "array":
+            arrays.append((element, cell))
+        if kind != "switching":
+            continue
+        strays = [inner.name for inner in cell.elements if not isinstance(inner, (Mosfet, Capacitor))]
+        if strays:
+            raise SizingError(f"{cell.name} holds {', '.join(strays)}, which the supply estimate cannot count")
+        member = Member(element.name, cell, _deck_pins(element.name, cell.ports, element.pins), kind,
+                        decision_of(spec, element, cell))
+        if member.decision is not None:
+            member.enable = member.pins[ENABLE] if ENABLE in member.pins else member.pins[TERMINATE]
+            if member.decision < spec.bits:
+                missing = [port for port in BITS if port not in member.pins]
+                if missing:
+                    raise SizingError(f"{cell.name}: a moved group has no {', '.join(missing)} port")
+                member.bits = tuple(member.pins[port] for port in BITS)
+        member.plates = [net for net in element.pins if plate_units(library, net, top)]
+        found.append(member)
+    if len(found) == 1:
+        raise SizingError(f"{top} holds no switching cells")
+    if not any(member.bits for member in found):
+        raise SizingError(f"{top}: no switching cell is moved by a decision")
+    return found, arrays
+
+
+def control_levels(spec, team, state):
+    """Level (0 or 1) of every control net in one operating point, or at the start of tracking ("tracking")."""
+    moved, logic = OPERATING_POINTS["a" if state == "tracking" else state]
+    levels = dict(GLUE_STATES[logic])
+    terminals = [member for member in team if member.enable and not member.bits]
+    for member in team:
+        if not member.enable:
+            continue
+        if member.bits:
+            up, down = member.bits
+            levels[up], levels[down] = int(moved != "b"), int(moved == "b")
+            levels[member.enable] = int(moved is not None)
+        else:
+            # Each terminating unit moves in one of the two states, so that one of them moves a conversion.
+            levels[member.enable] = int(moved is not None and terminals.index(member) % 2 == MOVES.index(moved))
+    return levels
 
 
 # the deck of one corner
@@ -169,79 +238,64 @@ def _level(high, vdd):
     return f"{vdd:g}" if high else "0"
 
 
-def _switch_pins(cell):
-    """Deck nets of a switch cell's ports: shared references, input and controls, a plate and a supply of its own."""
-    pins = {port: port for port in cell.ports}
-    pins.update(plate=f"plate_{cell.name}", vdd=f"vdd_{cell.name}", vss="0")
-    return pins
-
-
-def _glue_pins(glue):
-    pins = {}
-    for port in glue.ports:
-        if port == "vdd":
-            pins[port] = f"vdd_{GLUE}"
-        elif port == "vss":
-            pins[port] = "0"
-        elif port in REFERENCES:
-            pins[port] = port
-        else:
-            pins[port] = f"{port}_{GLUE}"
-    return pins
-
-
 def supply_deck(spec, corner, library, subckt_path, track_time):
-    """Every switch cell and the top cell's logic, in one deck.
+    """The quantizer without its comparator, every switching cell and its own logic on a supply of its own.
 
-    A transient holds the switch cells from their pre-charge state through the
-    tracking time with the boost requested, because an operating point cannot
-    hold the bootstrap capacitor's charge. A charge meter on each cell's supply
-    integrates its current. Operating points then give every static state,
-    each written to a file of its own.
+    A transient holds the cells from the end of a conversion through tracking,
+    because an operating point cannot hold the bootstrap capacitors' charge. A
+    charge meter on each supply integrates its current. Operating points then
+    give every later state, each written to a file of its own.
     """
     vdd = corner.vdd
-    cells = switch_cells(library)
-    glue = library[GLUE]
+    team, arrays = members(spec, library)
+    start = control_levels(spec, team, "tracking")
+    tracking = dict(control_levels(spec, team, "vcm"), **GLUE_STATES["track"])
+    # Step the sources rather than gmin: at ff_m40 dynamic gmin stepping fails before true gmin
+    # stepping recovers, and ngspice's warning would void the run.
     lines = [f"supply estimate at {corner.name}, written by sugtrim size",
              spice.corner_header(spec, corner.process, corner.temp).rstrip(),
+             ".option gminsteps=0",
              f".include {Path(subckt_path).resolve()}", "",
-             "* references and the input at vcm"]
+             "* references and the inputs at vcm"]
     lines += [f"V{name} {name} 0 {getattr(spec, key):g}" for name, key in REFERENCES.items()]
-    lines += [f"Vin in 0 {spec.vcm_v:g}", ""]
+    lines += [f"V{name} {name} 0 {spec.vcm_v:g}" for name in INPUTS]
 
-    # hold the switch cells from pre-charge into tracking, with a charge meter on each supply
-    lines.append("* switch cells")
-    for port in CONTROLS:
-        start, end = _level(STATES["precharge"][port], vdd), _level(TRACKING[port], vdd)
-        lines.append(f"V{port} {port} 0 dc {start} pwl(0 {start} {EDGE_S:g} {start} {2 * EDGE_S:g} {end})")
-    for cell in cells:
-        pins = _switch_pins(cell)
-        lines += [f"V{pins['vdd']} {pins['vdd']} 0 {vdd:g}",
-                  f"x{cell.name} {' '.join(pins[port] for port in cell.ports)} {cell.name}",
-                  f"Fq_{cell.name} 0 q_{cell.name} V{pins['vdd']} 1",
-                  f"Cq_{cell.name} q_{cell.name} 0 1", f"Rq_{cell.name} q_{cell.name} 0 1e12",
-                  f".ic v(q_{cell.name})=0"]
+    # step the controls from the end of a conversion into tracking
+    lines.append("* controls")
+    for net in sorted(start):
+        first, then = _level(start[net], vdd), _level(tracking[net], vdd)
+        lines.append(f"V{net} {net} 0 dc {first} pwl(0 {first} {TRACK_START_S:g} {first} "
+                     f"{TRACK_START_S + EDGE_S:g} {then})")
 
-    # add the top cell's logic
-    lines.append("* top-cell logic")
-    pins = _glue_pins(glue)
-    for port, net in pins.items():
-        if port in GLUE_INPUTS:
-            lines.append(f"V{net} {net} 0 {_level(GLUE_STATES['hold'][port], vdd)}")
-        elif port not in RAILS and port not in REFERENCES:
-            # Outputs and the top plates leak to vcm, so that every node has a DC path.
-            lines.append(f"R{net} {net} vcm 1e12")
-    lines += [f"V{pins['vdd']} {pins['vdd']} 0 {vdd:g}", f"x{GLUE} {' '.join(pins[port] for port in glue.ports)} {GLUE}"]
+    # place every cell on its own supply with a charge meter
+    lines.append("* switching cells and the quantizer's own logic")
+    for member in team:
+        supply = member.pins["vdd"]
+        lines += [f"V{supply} {supply} 0 {vdd:g}",
+                  f"x{member.name} {' '.join(member.pins[port] for port in member.cell.ports)} {member.cell.name}",
+                  f"Fq_{member.name} 0 q_{member.name} V{supply} 1",
+                  f"Cq_{member.name} q_{member.name} 0 1", f"Rq_{member.name} q_{member.name} 0 1e12",
+                  f".ic v(q_{member.name})=0"]
+    lines.append("* arrays")
+    lines += [f"x{instance.name} {' '.join(instance.pins)} {cell.name}" for instance, cell in arrays]
+
+    # leak every other net to vcm, so that the comparator's inputs have a DC path
+    driven = set(REFERENCES) | set(INPUTS) | set(start) | {"0"}
+    loose = sorted({net for member in team for net in member.pins.values()
+                    if net not in driven and not net.startswith("vdd_")}
+                   | {net for instance, _ in arrays for net in instance.pins if net not in driven})
+    lines.append("* leaks")
+    lines += [f"Rleak_{net} {net} vcm 1e12" for net in loose]
 
     # run the tracking transient, then every operating point
-    probes = [_parameter(f"x{cell.name}", device, parameter) for cell in cells + [glue] for device in cell.mosfets
-              for parameter in PARAMETERS]
+    probes = [_parameter(f"x{member.name.lower()}", device, parameter) for member in team
+              for device in member.cell.mosfets for parameter in PARAMETERS]
+    stop = TRACK_START_S + track_time
     control = [".control", "set num_threads=1", "set wr_vecnames", "set wr_singlescale", "save all"]
     control += ["save " + " ".join(probes[index:index + 50]) for index in range(0, len(probes), 50)]
-    control += [f"tran 1n {track_time:g}", "wrdata tracking.txt all"]
-    for state, logic in OPERATING_POINTS:
-        control += [f"alter V{port} dc = {_level(STATES[state][port], vdd)}" for port in CONTROLS]
-        control += [f"alter V{pins[port]} dc = {_level(GLUE_STATES[logic][port], vdd)}" for port in GLUE_INPUTS]
+    control += [f"tran 1n {stop:g} {stop - 2e-9:g} 0.2n", "wrdata tracking.txt all"]
+    for state in OPERATING_POINTS:
+        control += [f"alter V{net} dc = {_level(level, vdd)}" for net, level in sorted(control_levels(spec, team, state).items())]
         control += ["op", f"print all > {state}.txt"]
     control += [".endc", ".end"]
     return "\n".join(lines + [""] + control) + "\n"
@@ -290,6 +344,7 @@ class State:
         self.values, self.instance, self.cell, self.pins, self.where = values, instance, cell, pins, where
 
     def _value(self, name):
+        name = name.lower()
         if name not in self.values:
             raise SizingError(f"{self.where}: {name} was not printed")
         number = self.values[name]
@@ -336,115 +391,119 @@ def net_charges(state, mim=None, keep=()):
     return {net: charge for net, charge in charges.items() if net not in cell.ports or net in keep}
 
 
-def input_capacitance(state, port):
-    """Gate capacitance (F) that one input of a cell presents, from its devices' cgg."""
-    return sum(abs(state.parameter(device, "cgg")) for device in state.cell.mosfets if device.gate == port)
-
-
 # the estimate of one corner
 
-def switch_state(run, cell, state):
-    """One switch cell in one state of a run: a static state, or the end of tracking."""
+def member_state(run, member, state):
+    """One member in one operating point of a run, or at the end of tracking ("tracking")."""
     if state == "tracking":
-        return State(run["tracking"], f"x{cell.name}", cell, _switch_pins(cell), run["folder"] / "tracking_end.txt")
-    if state not in STATES:
-        raise SizingError(f"no switch state {state}")
-    if state not in run["points"]:
+        values, where = run["tracking"], run["folder"] / "tracking_end.txt"
+    elif state not in run["points"]:
         raise SizingError(f"{run['folder']}: no operating point of {state}")
-    return State(run["points"][state], f"x{cell.name}", cell, _switch_pins(cell), run["folder"] / f"{state}.txt")
-
-
-def logic_state(run, glue, state):
-    """The top cell's logic in one of its states in a run."""
-    found = [switch for switch, logic in OPERATING_POINTS if logic == state]
-    if not found:
-        raise SizingError(f"no logic state {state}")
-    return State(run["points"][found[0]], f"x{glue.name}", glue, _glue_pins(glue), run["folder"] / f"{found[0]}.txt")
-
-
-def cell_states(run, cell, mim):
-    """Static current and net charges of each state, and the tracking charge, of one switch cell."""
-    found = {"current": {}, "charges": {}}
-    for state in STATES:
-        one = switch_state(run, cell, state)
-        found["current"][state] = one.current()
-        found["charges"][state] = net_charges(one, mim)
-    found["charges"]["tracking"] = net_charges(switch_state(run, cell, "tracking"), mim)
-    meter = f"q_{cell.name}"
-    if meter not in run["tracking"]:
-        raise SizingError(f"{run['folder'] / 'tracking_end.txt'}: {meter} was not written")
-    found["tracking"] = -run["tracking"][meter]
-    return found
-
-
-def group_times(spec, decision):
-    """(tracking, at vcm, at a reference) in s for a switch moved by `decision`, or never moved (None)."""
-    period = 1 / (spec.clock_mhz * 1e6)
-    if decision is None:
-        return spec.tracking_cycles * period, spec.comparing_cycles * period, 0.0
-    return eq.group_state_times(decision, spec.tracking_cycles, spec.comparing_cycles, period)
-
-
-def conversion_charge(states, times, moved=True, previous=None, bit=None):
-    """Supply charge (C) of one switch cell through one conversion, as {tracking, static, switched}.
-
-    times is (tracking, at vcm, at a reference) in s. A cell that is not moved
-    sits at vcm from the end of tracking on. previous and bit name the
-    reference before tracking and after the move; None averages vrefp and vrefn.
-    """
-    charges, current = states["charges"], states["current"]
-    references = ("vrefp", "vrefn")
-    before = (references if previous is None else (previous,)) if moved else ("vcm",)
-    after = (references if bit is None else (bit,)) if moved else ()
-    unknown = [state for state in before + after if state not in STATES]
-    if unknown:
-        raise SizingError(f"no switch state {', '.join(unknown)}")
-    _, vcm_time, reference_time = times
-
-    # count the edges into pre-charge, out of tracking and onto a reference
-    switched = sum(eq.switched_charge(charges[state], charges["precharge"]) for state in before) / len(before)
-    switched += eq.switched_charge(charges["tracking"], charges["vcm"])
-    if after:
-        switched += sum(eq.switched_charge(charges["vcm"], charges[state]) for state in after) / len(after)
-
-    # weight the static states by their time
-    static = eq.state_charge(current["vcm"], vcm_time)
-    if after:
-        static += sum(eq.state_charge(current[state], reference_time) for state in after) / len(after)
     else:
-        static += eq.state_charge(current["vcm"], reference_time)
-    return {"tracking": states["tracking"], "static": static, "switched": switched}
+        values, where = run["points"][state], run["folder"] / f"{state}.txt"
+    return State(values, f"x{member.name.lower()}", member.cell, member.pins, where)
 
 
-def logic_charge(spec, library, run):
-    """Supply charge (C) of the top cell's own logic through one conversion, with the switch cells' inputs as its load.
+def deck_charges(run, team, state, mim):
+    """Charge (C) on every deck net in one state, from every member's devices and MiM capacitors."""
+    charges = {}
+    for member in team:
+        found = net_charges(member_state(run, member, state), mim, keep=member.cell.ports)
+        for net, charge in found.items():
+            deck = member.net(net)
+            charges[deck] = charges.get(deck, 0.0) + charge
+    return charges
 
-    track rises and falls once a conversion, and the comparator's valid once every clock cycle.
+
+def net_owners(spec, library, team):
+    """Member that charges each counted deck net: the one whose devices drive it.
+
+    Rails, sources and the arrays' nets are left out, because the references and
+    the inputs charge the plates. The comparator's valid counts with the logic
+    that it drives.
     """
-    glue = library[GLUE]
-    period = 1 / (spec.clock_mhz * 1e6)
-    loads = {}
-    for instance, cell in switch_instances(library):
-        vcm = switch_state(run, cell, "vcm")
-        for port in CONTROLS:
-            net = pin(instance, cell, port)
-            if net in glue.ports and net not in RAILS:
-                loads[net] = loads.get(net, 0.0) + input_capacitance(vcm, port)
+    _, arrays = members(spec, library)
+    skipped = set(REFERENCES) | set(INPUTS) | set(control_levels(spec, team, "vcm")) | {"0"}
+    skipped |= {net for instance, _ in arrays for net in instance.pins}
+    skipped |= {member.pins["vdd"] for member in team}
+    owners = {}
+    for member in team:
+        for device in member.cell.mosfets:
+            driving = [device.drain, device.source] + ([device.body] if device.body not in member.cell.ports else [])
+            for net in driving:
+                if member.net(net) not in skipped:
+                    owners.setdefault(member.net(net), member.name)
+        for element in member.cell.elements:
+            if isinstance(element, Capacitor):
+                for net in element.nets:
+                    if member.net(net) not in skipped:
+                        owners.setdefault(member.net(net), member.name)
+    owners["validc"] = GLUE
+    loose = sorted({member.net(net) for member in team for net in member.cell.nets}
+                   - skipped - set(owners))
+    if loose:
+        raise SizingError(f"no cell drives {', '.join(loose)}")
+    return owners
 
-    # The block's own inputs are driven from outside it, so only the nets it drives count.
-    driven = [net for net in glue.ports if net not in RAILS and net not in REFERENCES and net not in GLUE_INPUTS[:2]]
-    charges, currents = {}, {}
-    for state in GLUE_STATES:
-        one = logic_state(run, glue, state)
-        found = net_charges(one, keep=driven)
-        for net, capacitance in loads.items():
-            found[net] += capacitance * one.voltage(net)
-        charges[state], currents[state] = found, one.current()
-    track = eq.switched_charge(charges["track"], charges["hold"]) + eq.switched_charge(charges["hold"], charges["track"])
-    valid = eq.switched_charge(charges["hold"], charges["valid"]) + eq.switched_charge(charges["valid"], charges["hold"])
-    static = eq.state_charge(currents["track"], spec.tracking_cycles * period) \
-        + eq.state_charge(currents["hold"], spec.comparing_cycles * period)
-    return track + spec.conversion_cycles * valid + static
+
+def gained(before, after, nets):
+    """Supply charge (C) of the nets of one member going from one state to the next."""
+    return eq.switched_charge({net: before[net] for net in nets}, {net: after[net] for net in nets})
+
+
+def _static(current, time, where):
+    if -LEAK_A < current < 0:
+        current = 0.0
+    if current < 0:
+        raise SizingError(f"{where}: the supply sources {-current * 1e9:.1f} nA")
+    return eq.state_charge(current, time)
+
+
+def member_charges(spec, corner, library, run):
+    """Supply charge (C) of every member through one conversion, {name: {tracking, static, switched, references}}.
+
+    A member is charged for the nets it drives. Moved cells count each move half
+    the time, either state a or b.
+    """
+    team, _ = members(spec, library)
+    mim = mim_parameters(spec, corner.process)
+    period = 1 / (spec.clock_mhz * 1e6)
+    comparing = spec.comparing_cycles * period
+    owners = net_owners(spec, library, team)
+    states = ("tracking",) + tuple(OPERATING_POINTS)
+    charges = {state: deck_charges(run, team, state, mim) for state in states}
+    found = {}
+    for member in team:
+        nets = [net for net, owner in owners.items() if owner == member.name]
+        meter = f"q_{member.name.lower()}"
+        if meter not in run["tracking"]:
+            raise SizingError(f"{run['folder'] / 'tracking_end.txt'}: {meter} was not written")
+        currents = {state: member_state(run, member, state).current() for state in OPERATING_POINTS}
+        where = f"{run['folder']}: {member.name}"
+
+        # count the edges out of tracking, and the moves or the comparator's valid
+        switched = gained(charges["tracking"], charges["vcm"], nets)
+        parts = {"tracking": -run["tracking"][meter], "references": 0.0}
+        if member.kind == "logic":
+            switched += spec.conversion_cycles * (gained(charges["vcm"], charges["valid"], nets)
+                                                  + gained(charges["valid"], charges["vcm"], nets))
+            static = _static(currents["vcm"], comparing, where)
+        elif member.decision is None:
+            static = _static(currents["vcm"], comparing, where)
+        else:
+            switched += sum(gained(charges["vcm"], charges[state], nets) for state in MOVES) / len(MOVES)
+            _, at_vcm, at_reference = eq.group_state_times(member.decision, spec.tracking_cycles,
+                                                           spec.comparing_cycles, period)
+            static = _static(currents["vcm"], at_vcm, where) \
+                + sum(_static(currents[state], at_reference, where) for state in MOVES) / len(MOVES)
+            if "vrefp" in member.pins.values():
+                units = sum(plate_units(library, net) for net in member.plates)
+                unit = run["unit"]
+                parts["references"] = eq.reference_charge(units * eq.mim_capacitance(unit[0], unit[1], *mim),
+                                                          spec.vrefp_v, spec.vcm_v)
+        parts.update(static=static, switched=switched)
+        found[member.name] = parts
+    return found
 
 
 # runs
@@ -454,11 +513,14 @@ def run_corner(spec, corner, sizes, folder, library=None):
     folder = Path(folder)
     folder.mkdir(parents=True, exist_ok=True)
     library = library or quantizer_library(spec, sizes)
+    team, arrays = members(spec, library)
+    cells = [member.cell for member in team]
+    cells += [cell for cell in {cell.name: cell for _, cell in arrays}.values()]
     subckt = folder / "supply_cells.spice"
-    write_library(switch_cells(library) + [library[GLUE]], subckt, "supply cells", "sugtrim size")
+    write_library(list({cell.name: cell for cell in cells}.values()), subckt, "supply cells", "sugtrim size")
     track_time = spec.tracking_cycles / (spec.clock_mhz * 1e6)
     deck = supply_deck(spec, corner, library, subckt, track_time)
-    for stale in [folder / "tracking.txt", folder / "tracking_end.txt"] + [folder / f"{state}.txt" for state in STATES]:
+    for stale in [folder / "tracking.txt", folder / "tracking_end.txt"] + [folder / f"{state}.txt" for state in OPERATING_POINTS]:
         stale.unlink(missing_ok=True)
     try:
         spice.run(deck, folder)
@@ -469,42 +531,131 @@ def run_corner(spec, corner, sizes, folder, library=None):
     end = read_last(folder / "tracking.txt")
     (folder / "tracking_end.txt").write_text("".join(f"{name} = {value!r}\n" for name, value in end.items()))
     (folder / "tracking.txt").unlink()
-    return {"folder": folder, "tracking": end, "points": {state: read_values(folder / f"{state}.txt") for state in STATES}}
+    return {"folder": folder, "tracking": end, "unit": (float(sizes["dac"]["unit"]["w"]), float(sizes["dac"]["unit"]["l"])),
+            "points": {state: read_values(folder / f"{state}.txt") for state in OPERATING_POINTS}}
 
 
-def corner_parts(spec, corner, library, run, unit):
-    """Supply current (A) of every part at one corner: switch cells while tracking, in their static states and
-    through their edges, the top cell's logic, and the DAC's draw on vrefp. unit is the DAC unit's (w, l) in um."""
-    mim = mim_parameters(spec, corner.process)
+def corner_parts(spec, corner, library, run):
+    """Supply current (A) of every part at one corner: switching cells while tracking, in their static states and
+    through their edges, the top cell's logic, and the DAC's draw on vrefp."""
     rate = spec.rate_msps * 1e6
-    states = {cell.name: cell_states(run, cell, mim) for cell in switch_cells(library)}
-    c_unit = eq.mim_capacitance(unit[0], unit[1], *mim)
-    charges = {part: 0.0 for part in PARTS}
-    for instance, cell in switch_instances(library):
-        decision = decision_of(spec, instance, cell)
-        parts = conversion_charge(states[cell.name], group_times(spec, decision), moved=decision is not None)
-        for part, charge in parts.items():
-            charges[part] += charge
-        if decision is not None:
-            charges["references"] += eq.reference_charge(plate_units(library, instance, cell) * c_unit,
-                                                         spec.vrefp_v, spec.vcm_v)
-    charges["logic"] = logic_charge(spec, library, run)
-    return {part: charge * rate for part, charge in charges.items()}
+    team, _ = members(spec, library)
+    kinds = {member.name: member.kind for member in team}
+    totals = {part: 0.0 for part in PARTS}
+    for name, parts in member_charges(spec, corner, library, run).items():
+        if kinds[name] == "logic":
+            totals["logic"] += parts["tracking"] + parts["static"] + parts["switched"]
+        else:
+            for part, charge in parts.items():
+                totals[part] += charge
+    return {part: charge * rate for part, charge in totals.items()}
 
 
 def run_supply(spec, sizes, folder, jobs):
     """Supply current (A) of every part at every corner, {corner: {part: current}}, `jobs` corners at a time."""
     library = quantizer_library(spec, sizes)
-    unit = (float(sizes["dac"]["unit"]["w"]), float(sizes["dac"]["unit"]["l"]))
     folder = Path(folder)
 
     def one(corner):
         run = run_corner(spec, corner, sizes, folder / corner.name, library)
-        return corner_parts(spec, corner, library, run, unit)
+        return corner_parts(spec, corner, library, run)
 
     with ThreadPoolExecutor(max_workers=jobs) as pool:
         futures = {corner.name: pool.submit(one, corner) for corner in spec.corners}
         return {name: future.result() for name, future in futures.items()}
+
+
+# one conversion of the whole quantizer
+
+CONVERSION_DECK = """quantizer through one conversion at {corner}
+{header}
+.include {library}
+.option klu gminsteps=0
+Vdd vdd 0 {vdd}
+Vss vss 0 0
+Vrefp vrefp 0 {vrefp}
+Vrefn vrefn 0 {vrefn}
+Vcm vcm 0 {vcm}
+Ibias vdd ibias {ibias}u
+Vclk clk 0 pulse(0 {vdd} {clock_delay:g} 50p 50p {clock_high:g} {period:g})
+Vtrack track 0 {track}
+Vcal cal 0 0
+Vinp vinp 0 {vcm}
+Vinn vinn 0 {vcm}
+{sources}
+.ic v(topp)={vcm} v(topn)={vcm}
+Xdut {pins} {top}
+.control
+set num_threads=1
+tran 50p {stop:g} 0 200p
+meas tran q_vdd integ i(vdd) from={start:g} to={end:g}
+meas tran q_vrefp integ i(vrefp) from={start:g} to={end:g}
+.endc
+.end
+"""
+CONVERSION_BEGIN_S = 5e-9
+MOVE_DELAY_S = 1e-9
+
+
+def _pwl(points):
+    return "pwl(" + " ".join(f"{moment:.6g} {level:g}" for moment, level in points) + ")"
+
+
+def _edge(moment, start, end):
+    return [(moment, start), (moment + EDGE_S, end)]
+
+
+def conversion_deck(spec, corner, library, library_path):
+    """Deck of the whole quantizer through one conversion from the references, as the SAR logic drives it.
+
+    Every group moves a little after its decision, alternate groups up on the
+    positive side, and the first terminating unit moves on the last decision.
+    The previous conversion left every cell where this one leaves it.
+    """
+    from sugtrim.netlist.quantizer import PORTS
+
+    vdd, period = corner.vdd, 1 / (spec.clock_mhz * 1e6)
+    begin = CONVERSION_BEGIN_S
+    conversion = spec.conversion_cycles * period
+    team, _ = members(spec, library)
+    terminals = [member for member in team if member.enable and not member.bits]
+    sources = []
+    for member in team:
+        if not member.enable:
+            continue
+        move = begin + (spec.tracking_cycles + member.decision - 0.5) * period + MOVE_DELAY_S
+        if member.bits:
+            up, down = member.bits
+            high = member.decision % 2 == 1
+            sources += [f"V{up} {up} 0 {_level(high, vdd)}", f"V{down} {down} 0 {_level(not high, vdd)}"]
+            sources.append(f"V{member.enable} {member.enable} 0 {_pwl([(0, vdd)] + _edge(begin, vdd, 0) + _edge(move, 0, vdd))}")
+        elif member is terminals[0]:
+            sources.append(f"V{member.enable} {member.enable} 0 {_pwl([(0, vdd)] + _edge(begin, vdd, 0) + _edge(move, 0, vdd))}")
+        else:
+            sources.append(f"V{member.enable} {member.enable} 0 0")
+    sources += [f"Vt{bit} trim{bit} 0 {_level(bit == spec.trim_bits - 1, vdd)}" for bit in range(spec.trim_bits)]
+    return CONVERSION_DECK.format(
+        corner=corner.name, header=spice.corner_header(spec, corner.process, corner.temp).rstrip(),
+        library=Path(library_path).resolve(), vdd=vdd, vrefp=spec.vrefp_v, vrefn=spec.vrefn_v, vcm=spec.vcm_v,
+        ibias=spec.ibias_ua, clock_delay=begin + period / 2, clock_high=period / 2 - 50e-12, period=period,
+        track=_pwl([(0, 0)] + _edge(begin, 0, vdd) + _edge(begin + spec.tracking_cycles * period, vdd, 0)),
+        sources="\n".join(sources), pins=" ".join(PORTS), top=TOP, stop=begin + conversion + 1e-9,
+        start=begin - 0.5e-9, end=begin + conversion - 0.5e-9)
+
+
+def simulate_conversion(spec, corner, library, folder):
+    """Supply current (A) of the whole quantizer through one conversion by transient, {vdd, vrefp}."""
+    folder = Path(folder)
+    folder.mkdir(parents=True, exist_ok=True)
+    cells = [cell for name, cell in library.items() if name != GLUE]
+    write_library(cells, folder / "quantizer.spice", "quantizer", "sugtrim estimates")
+    deck = conversion_deck(spec, corner, library, folder / "quantizer.spice")
+    try:
+        figures = spice.run(deck, folder, expect=["q_vdd", "q_vrefp"])
+    except SpiceError as error:
+        raise SizingError(f"{corner.name}: conversion: {error}") from None
+    conversion = spec.conversion_cycles / (spec.clock_mhz * 1e6)
+    return {"vdd": -figures["q_vdd"] / conversion, "vrefp": -figures["q_vrefp"] / conversion}
 
 
 def comparator_current(spec, corner, point, trim):

@@ -47,7 +47,7 @@ CHOICES = {
     "ktc_share": 0.1,             # kT/C rms at most this share of the quantization noise
     "dnl_sigmas": 4.0,
     "attenuation_min": 0.8,
-    "top_plate_wiring_ff": 10.0,
+    "top_plate_wiring_ff": 24.0,  # 10 fF to the comparator, and 14 fF for 150 um of met3 to the topp and topn ports
     "mim_grid_um": 0.05,
     # trim
     "range_sigmas": 5.0,

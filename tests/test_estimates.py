@@ -101,7 +101,7 @@ def small_cell():
 def small_values():
     device = "@m.x1.xm1.msky130_fd_pr__nfet_01v8"
     return {"x1.d": 1.0, "x1.g": 1.8, f"{device}[qd]": 1e-15, f"{device}[qg]": 2e-15, f"{device}[qs]": -2.5e-15,
-            f"{device}[qb]": -0.5e-15, f"{device}[capbd]": 1e-15, f"{device}[capbs]": 1e-15, f"{device}[cgg]": 3e-15}
+            f"{device}[qb]": -0.5e-15, f"{device}[capbd]": 1e-15, f"{device}[capbs]": 1e-15}
 
 
 def test_net_charges_hand():
@@ -110,7 +110,6 @@ def test_net_charges_hand():
     charges = estimates.net_charges(state, mim=(2e-15, 0.0))
     print(f"net charges {charges}")
     assert charges == pytest.approx({"d": 0.4e-15, "g": 3.6e-15}, rel=1e-9)
-    assert estimates.input_capacitance(state, "g") == pytest.approx(3e-15)
 
 
 @pytest.mark.parametrize("name, value", [("x1.g", None), ("@m.x1.xm1.msky130_fd_pr__nfet_01v8[qd]", math.nan)])
@@ -131,35 +130,24 @@ def test_net_charges_without_mim_fails():
         estimates.net_charges(state)
 
 
-# one switch cell through a conversion, by hand
+# the charges a member draws, by hand
 
 FC = 1e-15
-STATES = {
-    "current": {"precharge": 1e-6, "vcm": 1e-6, "vrefp": 2e-6, "vrefn": 4e-6},
-    "charges": {"precharge": {"a": 1 * FC, "b": 0.0}, "vcm": {"a": 0.0, "b": 2 * FC}, "vrefp": {"a": 0.0, "b": 5 * FC},
-                "vrefn": {"a": 3 * FC, "b": 2 * FC}, "tracking": {"a": 4 * FC, "b": 0.0}},
-    "tracking": 10 * FC,
-}
-TIMES = (50e-9, 12.5e-9, 137.5e-9)
 
 
-def test_conversion_charge_hand():
-    # from vrefn: nothing rises into pre-charge, b rises 2 fC out of tracking and 3 fC to vrefp
-    parts = estimates.conversion_charge(STATES, TIMES, True, "vrefn", "vrefp")
-    assert parts == pytest.approx({"tracking": 10 * FC, "switched": 5 * FC, "static": 12.5 * FC + 275 * FC})
-
-    # either reference, evenly
-    parts = estimates.conversion_charge(STATES, TIMES)
-    assert parts == pytest.approx({"tracking": 10 * FC, "switched": 5.5 * FC, "static": 12.5 * FC + (275 + 550) / 2 * FC})
-
-    # never moved: vcm throughout
-    parts = estimates.conversion_charge(STATES, TIMES, moved=False)
-    assert parts == pytest.approx({"tracking": 10 * FC, "switched": 3 * FC, "static": 150 * FC})
+def test_gained_counts_only_the_members_nets():
+    # a gains 2 fC and b 3 fC, but only a is the member's
+    before = {"a": 1 * FC, "b": 0.0, "c": 4 * FC}
+    after = {"a": 3 * FC, "b": 3 * FC, "c": 0.0}
+    assert estimates.gained(before, after, ["a", "c"]) == pytest.approx(2 * FC)
+    assert estimates.gained(after, before, ["a", "c"]) == pytest.approx(4 * FC)
 
 
-def test_conversion_charge_unknown_state_fails():
-    with pytest.raises(SizingError, match="vref"):
-        estimates.conversion_charge(STATES, TIMES, True, "vref", "vrefp")
+def test_static_leak_counts_as_none():
+    assert estimates._static(1e-6, 50e-9, "case") == pytest.approx(50 * FC)
+    assert estimates._static(-0.5e-9, 50e-9, "case") == 0.0
+    with pytest.raises(SizingError, match="case"):
+        estimates._static(-2e-9, 50e-9, "case")
 
 
 def test_comparator_current_hand():
@@ -180,16 +168,28 @@ def library():
 
 
 def test_switches_follow_the_netlist(library):
-    found = {instance.name: (estimates.decision_of(QUANTIZER, instance, cell), estimates.plate_units(library, instance, cell))
-             for instance, cell in estimates.switch_instances(library)}
-    print(f"switch instances: decision and units {found}")
-    for side in "PN":
-        assert [found[f"SW{side}{bit}"] for bit in "43210"] == [(1, 16), (2, 8), (3, 4), (4, 2), (5, 1)]
-        assert found[f"SW{side}T"] == (None, 1)
+    team, arrays = estimates.members(QUANTIZER, library)
+    found = {member.name: (member.decision, sum(estimates.plate_units(library, net) for net in member.plates))
+             for member in team if member.kind == "switching"}
+    print(f"switching cells: decision and units {found}; arrays {[instance.name for instance, _ in arrays]}")
+    assert [found[f"SW{bit}"] for bit in "43210"] == [(1, 32), (2, 16), (3, 8), (4, 4), (5, 2)]
+    assert found["SWTP"] == found["SWTN"] == (6, 1)
+    assert found["BSTP"] == found["BSTN"] == (None, 0)
+    assert [member.kind for member in team].count("logic") == 1
+
+
+def test_every_terminating_unit_moves_in_one_state(library):
+    team, _ = estimates.members(QUANTIZER, library)
+    terminals = [member.enable for member in team if member.enable and not member.bits]
+    levels = {state: estimates.control_levels(QUANTIZER, team, state) for state in estimates.MOVES}
+    assert sorted(sum(levels[state][net] for state in estimates.MOVES) for net in terminals) == [1, 1]
+    assert all(levels["a"][f"dac_p{bit}"] == levels["b"][f"dac_n{bit}"] == 1 for bit in range(5))
 
 
 def test_enable_off_a_dac_bit_fails(library):
-    instance, cell = estimates.switch_instances(library)[0]
+    instance = next(element for element in library[estimates.TOP].elements if isinstance(element, Instance)
+                    and "en" in library[element.subckt].ports)
+    cell = library[instance.subckt]
     moved = dataclasses.replace(instance, pins=[("cal" if port == "en" else net) for port, net in zip(cell.ports, instance.pins)])
     with pytest.raises(SizingError, match="cal"):
         estimates.decision_of(QUANTIZER, moved, cell)
@@ -200,8 +200,8 @@ def test_logic_holds_the_top_cell_gates_only(library):
     names = {device.name for device in glue.mosfets}
     print(f"top-cell logic: {len(names)} devices, ports {glue.ports}")
     assert any(name.startswith("VLD_") for name in names)
-    assert not any(name.startswith(("MSI", "MIP", "MTU")) for name in names)
-    assert {"track", "cal", "validc", "trkb", "hold", "late", "valid"} <= set(glue.ports)
+    assert not any(name.startswith(("MSI", "MIP", "MTU", "MCU")) for name in names)
+    assert {"track", "cal", "validc", "h", "vok", "pcn", "pcb", "phib", "phid", "pd", "valid"} <= set(glue.ports)
 
 
 def test_logic_without_the_comparator_valid_fails(library):
@@ -242,7 +242,7 @@ def test_read_last(tmp_path):
 @pytest.fixture(scope="module")
 def supply_run(library, tmp_path_factory):
     folder = tmp_path_factory.mktemp("supply") / CORNER
-    print(f"supply deck at {CORNER}: every switch cell's states and the tracking transient")
+    print(f"supply deck at {CORNER}: the switching and the quantizer's own logic through tracking, then every state")
     start = time.monotonic()
     run = estimates.run_corner(QUANTIZER, QUANTIZER.corner(CORNER), SIZES, folder, library)
     print(f"supply deck at {CORNER} took {time.monotonic() - start:.1f} s")
@@ -251,8 +251,7 @@ def supply_run(library, tmp_path_factory):
 
 @pytest.fixture(scope="module")
 def parts(library, supply_run):
-    unit = (SIZES["dac"]["unit"]["w"], SIZES["dac"]["unit"]["l"])
-    found = estimates.corner_parts(QUANTIZER, QUANTIZER.corner(CORNER), library, supply_run, unit)
+    found = estimates.corner_parts(QUANTIZER, QUANTIZER.corner(CORNER), library, supply_run)
     print(f"supply parts at {CORNER}: " + ", ".join(f"{name} {value * 1e6:.2f} uA" for name, value in found.items()))
     return found
 
@@ -263,10 +262,9 @@ def test_every_part_is_counted(parts):
 
 
 def test_missing_state_file_fails(supply_run, library):
-    broken = dict(supply_run, points={name: values for name, values in supply_run["points"].items() if name != "vrefn"})
-    cell = estimates.switch_cells(library)[0]
-    with pytest.raises(SizingError, match="vrefn"):
-        estimates.cell_states(broken, cell, (2e-15, 0.0))
+    broken = dict(supply_run, points={name: values for name, values in supply_run["points"].items() if name != "b"})
+    with pytest.raises(SizingError, match="of b"):
+        estimates.member_charges(QUANTIZER, QUANTIZER.corner(CORNER), library, broken)
 
 
 def pwl(points):
@@ -277,7 +275,7 @@ def edge(moment, start, end):
     return [(moment, start), (moment + 0.1e-9, end)]
 
 
-GROUP_DECK = """one switch group of {units} units through one conversion at {corner}
+GROUP_DECK = """one switch group of {units} units a side through one conversion at {corner}
 {header}
 .include {library}
 Vdd vdd 0 {vdd}
@@ -286,18 +284,20 @@ Vrefn vrefn 0 {vrefn}
 Vcm vcm 0 {vcm}
 Vtop top 0 {vcm}
 Vin in 0 {vcm}
-Vtrkb trkb 0 {trkb}
-Vhold hold 0 {hold}
-Vlate late 0 {late}
+Vg g 0 {g}
+Vpcn pcn 0 {pcn}
+Vpcb pcb 0 {pcb}
+Vh h 0 {h}
+Vvok vok 0 {vok}
 Ven en 0 {en}
-Vbit bit 0 {bit}
-Xsw in plate vrefp vrefn vcm trkb hold late en bit vdd 0 {cell}
+Vbitp bitp 0 {vdd}
+Vbitn bitn 0 0
+Xsw in in platep platen g g vrefp vrefn vcm pcn pcb h vok en bitp bitn vdd 0 {cell}
 {loads}
 .control
 set num_threads=1
 tran 10p {stop:g} 0 50p
 meas tran q_vdd integ i(vdd) from={start:g} to={end:g}
-meas tran q_vrefp integ i(vrefp) from={start:g} to={end:g}
 .endc
 .end
 """
@@ -306,104 +306,55 @@ meas tran q_vrefp integ i(vrefp) from={start:g} to={end:g}
 def test_group_cell_against_transient(library, supply_run, tmp_path):
     corner = QUANTIZER.corner(CORNER)
     vdd, period = corner.vdd, 1 / (QUANTIZER.clock_mhz * 1e6)
-    instance, cell = next((instance, cell) for instance, cell in estimates.switch_instances(library) if instance.name == "SWP4")
-    decision = estimates.decision_of(QUANTIZER, instance, cell)
-    units = estimates.plate_units(library, instance, cell)
+    team, _ = estimates.members(QUANTIZER, library)
+    member = next(member for member in team if member.decision == 1)
+    units = estimates.plate_units(library, member.plates[0])
 
-    # estimate from vrefn in the last conversion to vrefp in this one
-    states = estimates.cell_states(supply_run, cell, mim_parameters(QUANTIZER, corner.process))
-    parts = estimates.conversion_charge(states, estimates.group_times(QUANTIZER, decision), True, "vrefn", "vrefp")
-    estimate = sum(parts.values())
+    # estimate from the supply deck, either move evenly
+    parts = estimates.member_charges(QUANTIZER, corner, library, supply_run)[member.name]
+    estimate = parts["tracking"] + parts["static"] + parts["switched"]
 
-    # transient from vrefn through tracking, vcm and the move to vrefp
+    # transient from state a through tracking, vcm and the move to state a, with ideal controls and boost
     begin = 1e-9
     tracked = begin + QUANTIZER.tracking_cycles * period
-    move = tracked + (decision - 0.5) * period
+    move = tracked + (member.decision - 0.5) * period + 1e-9
     conversion = QUANTIZER.conversion_cycles * period
+    boosted = QUANTIZER.vcm_v + 0.95 * vdd
     cells = [one for name, one in library.items() if name != estimates.GLUE]
     elements.write_library(cells, tmp_path / "quantizer.spice", "quantizer", "tests/test_estimates.py")
     unit = SIZES["dac"]["unit"]
     deck = GROUP_DECK.format(
         units=units, corner=CORNER, header=spice.corner_header(QUANTIZER, corner.process, corner.temp).rstrip(),
         library=tmp_path / "quantizer.spice", vdd=vdd, vrefp=QUANTIZER.vrefp_v, vrefn=QUANTIZER.vrefn_v, vcm=QUANTIZER.vcm_v,
-        trkb=pwl([(0, vdd)] + edge(begin, vdd, 0) + edge(tracked, 0, vdd)),
-        hold=pwl([(0, vdd)] + edge(begin + 0.2e-9, vdd, 0) + edge(tracked + 0.2e-9, 0, vdd)),
-        late=pwl([(0, 0)] + edge(begin + 1e-9, 0, vdd) + edge(tracked, vdd, 0)),
         en=pwl([(0, vdd)] + edge(begin, vdd, 0) + edge(move, 0, vdd)),
-        bit=pwl([(0, 0)] + edge(move - 0.2e-9, 0, vdd)),
-        cell=cell.name, stop=begin + conversion + 1e-9, start=begin - 0.5e-9, end=begin + conversion - 0.5e-9,
-        loads="\n".join(f"XC{index} top plate {elements.MIM} w={unit['w']} l={unit['l']}" for index in range(units)))
-    print(f"{cell.name} ({units} units, decision {decision}) through one conversion at {CORNER}")
-    figures = spice.run(deck, tmp_path / "group", expect=["q_vdd", "q_vrefp"])
+        vok=pwl([(0, vdd)] + edge(begin + 0.3e-9, vdd, 0) + edge(tracked + 1e-9, 0, vdd)),
+        h=pwl([(0, vdd)] + edge(begin + 0.5e-9, vdd, 0) + edge(tracked + 1.2e-9, 0, vdd)),
+        pcn=pwl([(0, 0)] + edge(begin + 1e-9, 0, vdd) + edge(begin + 3e-9, vdd, 0)),
+        pcb=pwl([(0, vdd)] + edge(begin + 1e-9, vdd, 0) + edge(begin + 3e-9, 0, vdd)),
+        g=pwl([(0, 0)] + edge(begin + 2.5e-9, 0, boosted) + edge(tracked, boosted, 0)),
+        cell=member.cell.name, stop=begin + conversion + 1e-9, start=begin - 0.5e-9, end=begin + conversion - 0.5e-9,
+        loads="\n".join(f"XC{side}{index} top plate{side} {elements.MIM} w={unit['w']} l={unit['l']}"
+                        for side in "pn" for index in range(units)))
+    print(f"{member.cell.name} ({units} units a side, decision {member.decision}) through one conversion at {CORNER}")
+    figures = spice.run(deck, tmp_path / "group", expect=["q_vdd"])
     simulated = -figures["q_vdd"]
-    print(f"{cell.name} at {CORNER}: estimate {estimate * 1e15:.0f} fC a conversion ("
-          + ", ".join(f"{name} {value * 1e15:.0f} fC" for name, value in parts.items())
-          + f"), transient {simulated * 1e15:.0f} fC, ratio {estimate / simulated:.3f}; "
-          f"vrefp {-figures['q_vrefp'] * 1e15:.0f} fC against {units * eq.mim_capacitance(unit['w'], unit['l'], *mim_parameters(QUANTIZER, corner.process)) * 0.6 * 1e15:.0f} fC")
+    print(f"{member.cell.name} at {CORNER}: estimate {estimate * 1e15:.0f} fC a conversion ("
+          + ", ".join(f"{name} {parts[name] * 1e15:.0f} fC" for name in ("tracking", "static", "switched"))
+          + f"), transient {simulated * 1e15:.0f} fC, ratio {estimate / simulated:.3f}")
     assert abs(estimate / simulated - 1) <= TOLERANCE
 
 
-QUANTIZER_DECK = """quantizer through one conversion at {corner}
-{header}
-.include {library}
-.option klu
-Vdd vdd 0 {vdd}
-Vss vss 0 0
-Vrefp vrefp 0 {vrefp}
-Vrefn vrefn 0 {vrefn}
-Vcm vcm 0 {vcm}
-Ibias vdd ibias {ibias}u
-Vclk clk 0 pulse(0 {vdd} {clock_delay:g} 50p 50p {clock_high:g} {period:g})
-Vtrack track 0 {track}
-Vcal cal 0 0
-Vinp vinp 0 {vcm}
-Vinn vinn 0 {vcm}
-{sources}
-Xdut {pins} quantizer
-.control
-set num_threads=1
-tran 50p {stop:g} 0 200p
-meas tran q_vdd integ i(vdd) from={start:g} to={end:g}
-meas tran q_vrefp integ i(vrefp) from={start:g} to={end:g}
-.endc
-.end
-"""
-
-
 def test_quantizer_against_transient(library, parts, tmp_path):
-    from sugtrim.netlist.quantizer import PORTS
-
     corner = QUANTIZER.corner(CORNER)
-    vdd, period = corner.vdd, 1 / (QUANTIZER.clock_mhz * 1e6)
-    conversion = QUANTIZER.conversion_cycles * period
 
-    # comparator from the sizing's operating point, switch cells and logic from the supply deck
+    # comparator from the sizing's operating point, switching and logic from the supply deck
     point = sizing_op.run_corner(QUANTIZER, corner, SIZES, CHOICES, tmp_path / "op")
     estimate = dict(estimates.comparator_current(QUANTIZER, corner, point, SIZES["trim"]), **parts)
     total = sum(estimate.values())
 
-    # one conversion from the references: groups move after their decisions, alternate groups up on the positive side
-    begin = 5e-9
-    sources = []
-    for group in range(QUANTIZER.bits - 1):
-        move = begin + (QUANTIZER.bits - group + 0.5) * period + 1e-9
-        up = group % 2 == 0
-        sources += [f"Ven{group} dac_en{group} 0 {pwl([(0, vdd)] + edge(begin, vdd, 0) + edge(move, 0, vdd))}",
-                    f"Vp{group} dac_p{group} 0 {vdd if up else 0}", f"Vn{group} dac_n{group} 0 {0 if up else vdd}",
-                    f"Vt{group} trim{group} 0 {vdd if group == QUANTIZER.trim_bits - 1 else 0}"]
-    cells = [one for name, one in library.items() if name != estimates.GLUE]
-    elements.write_library(cells, tmp_path / "quantizer.spice", "quantizer", "tests/test_estimates.py")
-    deck = QUANTIZER_DECK.format(
-        corner=CORNER, header=spice.corner_header(QUANTIZER, corner.process, corner.temp).rstrip(),
-        library=tmp_path / "quantizer.spice", vdd=vdd, vrefp=QUANTIZER.vrefp_v, vrefn=QUANTIZER.vrefn_v, vcm=QUANTIZER.vcm_v,
-        ibias=QUANTIZER.ibias_ua, clock_delay=begin + period / 2, clock_high=period / 2 - 50e-12, period=period,
-        track=pwl([(0, 0)] + edge(begin, 0, vdd) + edge(begin + QUANTIZER.tracking_cycles * period, vdd, 0)),
-        sources="\n".join(sources), pins=" ".join(PORTS), stop=begin + conversion + 1e-9,
-        start=begin - 0.5e-9, end=begin + conversion - 0.5e-9)
     print(f"quantizer through one conversion at {CORNER}")
     start = time.monotonic()
-    figures = spice.run(deck, tmp_path / "quantizer", expect=["q_vdd", "q_vrefp"])
-    simulated = {"vdd": -figures["q_vdd"] / conversion, "vrefp": -figures["q_vrefp"] / conversion}
+    simulated = estimates.simulate_conversion(QUANTIZER, corner, library, tmp_path / "quantizer")
     estimated = {"vdd": total - estimate["references"], "vrefp": estimate["references"]}
     ratio = sum(estimated.values()) / sum(simulated.values())
     print(f"quantizer at {CORNER} ({time.monotonic() - start:.0f} s of ngspice): estimate "
@@ -423,9 +374,8 @@ def two_corners(library, supply_run, parts, tmp_path_factory):
     matching = load_matching(CASES / "mismatch_fixture.json")
     print("sizing operating points and supply decks at tt_27 and fs_85")
     points = {corner.name: sizing_op.run_corner(design, corner, SIZES, CHOICES, folder / corner.name) for corner in design.corners}
-    unit = (SIZES["dac"]["unit"]["w"], SIZES["dac"]["unit"]["l"])
     typical = estimates.run_corner(design, design.corner("tt_27"), SIZES, folder / "supply_tt_27", library)
-    supply = {"tt_27": estimates.corner_parts(design, design.corner("tt_27"), library, typical, unit), CORNER: parts}
+    supply = {"tt_27": estimates.corner_parts(design, design.corner("tt_27"), library, typical), CORNER: parts}
     return design, matching, points, supply
 
 
@@ -494,8 +444,9 @@ def test_quantizer_area_counts_every_part(library):
     cells = [cell for name, cell in library.items() if name != estimates.GLUE]
     mos = estimates.footprints(cells, "quantizer", CHOICES["mos_width_extra_um"], CHOICES["mos_length_extra_um"])
     arrays = 2 * eq.array_area(SIZES["dac"]["units_per_side"], SIZES["dac"]["unit"]["w"], CHOICES["mim_spacing_um"])
+    team, _ = estimates.members(QUANTIZER, library)
     boots = sum(eq.mim_area(capacitor.w, capacitor.l, CHOICES["mim_spacing_um"])
-                for _, cell in estimates.switch_instances(library) for capacitor in cell.elements if isinstance(capacitor, Capacitor))
+                for member in team for capacitor in member.cell.elements if isinstance(capacitor, Capacitor))
     area = budgets.area_estimate(QUANTIZER, SIZES, CHOICES)
     print(f"quantizer area {area:.0f} um2: devices {CHOICES['mos_drawn_density'] * mos:.0f}, arrays {arrays:.0f}, "
           f"bootstrap capacitors {boots:.0f}")

@@ -38,7 +38,10 @@ def input_levels(deck_text):
 
 
 def judge(log_text, levels):
-    """(conversion, level, code, ideal, passed) for each conversion; a missing or garbled code raises CheckError."""
+    """(conversion, level, code, ideal, residue, passed) for each conversion; a missing or garbled figure raises CheckError.
+
+    The residue is the top-plate difference after the sixth decision, which the attenuation keeps within half an LSB.
+    """
     if not levels:
         raise CheckError("no conversions to judge")
     try:
@@ -53,8 +56,12 @@ def judge(log_text, levels):
         value = figures[name]
         if value != int(value) or not 0 <= value < (1 << BITS):
             raise CheckError(f"{name} = {value:g} is not a {BITS}-bit code")
+        residue = figures.get(f"residue{conversion}")
+        if residue is None or not math.isfinite(residue):
+            raise CheckError(f"no line residue{conversion} = V in the log")
         code, ideal = int(value), ideal_code(level)
-        rows.append((conversion, level, code, ideal, abs(code - ideal) <= TOLERANCE))
+        passed = abs(code - ideal) <= TOLERANCE and abs(residue) <= LSB_V / 2
+        rows.append((conversion, level, code, ideal, residue, passed))
     return rows
 
 
@@ -69,11 +76,13 @@ def main(argv=None):
     except (OSError, CheckError) as error:
         print(f"cosim check: FAIL: {error}")
         return 1
-    for conversion, level, code, ideal, passed in rows:
+    for conversion, level, code, ideal, residue, passed in rows:
         verdict = "PASS" if passed else "FAIL"
-        print(f"conversion {conversion}: input {level:+.4f} V, code {code}, ideal {ideal}: {verdict}")
+        print(f"conversion {conversion}: input {level:+.4f} V, code {code}, ideal {ideal}, "
+              f"residue {residue * 1e3:+.2f} mV: {verdict}")
     failed = sum(not row[-1] for row in rows)
-    print(f"cosim check: {len(rows) - failed} of {len(rows)} conversions within {TOLERANCE} code: "
+    print(f"cosim check: {len(rows) - failed} of {len(rows)} conversions within {TOLERANCE} code "
+          f"and a residue within {LSB_V / 2 * 1e3:g} mV: "
           + ("PASS" if not failed else "FAIL"))
     return 1 if failed else 0
 

@@ -35,28 +35,31 @@ atolog [clk rst enable outp valid] [clk_d rst_d enable_d outp_d valid_d] tolog
 .model tolog adc_bridge in_low=0.9 in_high=0.9 rise_delay=10p fall_delay=10p
 asar [clk_d rst_d enable_d outp_d valid_d]
 + [track_d dac_p4_d dac_p3_d dac_p2_d dac_p1_d dac_p0_d dac_n4_d dac_n3_d dac_n2_d dac_n1_d dac_n0_d
-+ dac_en4_d dac_en3_d dac_en2_d dac_en1_d dac_en0_d dec5_d dec4_d dec3_d dec2_d dec1_d dec0_d
++ dac_en4_d dac_en3_d dac_en2_d dac_en1_d dac_en0_d term_p_d term_n_d dec5_d dec4_d dec3_d dec2_d dec1_d dec0_d
 + code5_d code4_d code3_d code2_d code1_d code0_d code_valid_d] sar
 * The logic's outputs leave 100 ps after its events, more than the 50 ps maximum step,
 * so d_cosim never has to cut short a step that the logic has already run past.
 .model sar d_cosim simulation="ivlng" sim_args=["sar_logic.vvp"] delay=100p
 atoana [track_d dac_p4_d dac_p3_d dac_p2_d dac_p1_d dac_p0_d dac_n4_d dac_n3_d dac_n2_d dac_n1_d dac_n0_d
-+ dac_en4_d dac_en3_d dac_en2_d dac_en1_d dac_en0_d code5_d code4_d code3_d code2_d code1_d code0_d code_valid_d]
++ dac_en4_d dac_en3_d dac_en2_d dac_en1_d dac_en0_d term_p_d term_n_d code5_d code4_d code3_d code2_d code1_d code0_d
++ code_valid_d]
 + [track dac_p4 dac_p3 dac_p2 dac_p1 dac_p0 dac_n4 dac_n3 dac_n2 dac_n1 dac_n0
-+ dac_en4 dac_en3 dac_en2 dac_en1 dac_en0 code5 code4 code3 code2 code1 code0 code_valid] toana
++ dac_en4 dac_en3 dac_en2 dac_en1 dac_en0 term_p term_n code5 code4 code3 code2 code1 code0 code_valid] toana
 .model toana dac_bridge out_low=0 out_high=1.8 t_rise=100p t_fall=100p
 
 * the top plates float until the first track, so the operating point starts them at vcm
-.ic v(xdut.topp)=0.9 v(xdut.topn)=0.9
+.ic v(topp)=0.9 v(topn)=0.9
 Xdut vinp vinn vrefp vrefn vcm ibias clk track dac_p0 dac_p1 dac_p2 dac_p3 dac_p4
-+ dac_n0 dac_n1 dac_n2 dac_n3 dac_n4 dac_en0 dac_en1 dac_en2 dac_en3 dac_en4
-+ cal trim0 trim1 trim2 trim3 trim4 outp outn valid vdd vss quantizer
++ dac_n0 dac_n1 dac_n2 dac_n3 dac_n4 dac_en0 dac_en1 dac_en2 dac_en3 dac_en4 term_p term_n
++ cal trim0 trim1 trim2 trim3 trim4 outp outn valid topp topn vdd vss quantizer
 
 .control
 set num_threads=1
 tran 50p 900n 0 50p
 
-* read each code while code_valid falls, a cycle after it was loaded
+* read each code while code_valid falls, a cycle after it was loaded, and the residue 1 ns before track rises
+* after the reset, ahead of the comparator's reset at the same clock edge
+let top_difference = v(topp) - v(topn)
 let conversion = 1
 while conversion <= 4
   let value = 0
@@ -68,6 +71,10 @@ while conversion <= 4
     let bit = bit + 1
   end
   echo code{$&conversion} = $&value
+  meas tran track_rise when v(track)=0.9 rise=$&conversion td=60n
+  let read_at = track_rise - 1n
+  meas tran residue find top_difference at=$&read_at
+  echo residue{$&conversion} = $&residue
   let conversion = conversion + 1
 end
 .endc

@@ -6,17 +6,24 @@ from . import trim
 from .dac import cdac
 from .elements import NFET, PFET, Cell, Instance
 from .gates import Logic
-from .switches import group_switches
+from .switches import bootstrap, group_switches, terminal_switches
 from .trim import trimmed_comparator
 
 GROUP_BITS = 5
 SIDES = ("p", "n")
 
-# Inverter stages between the pre-charge and the boosted gate, and between the
-# top-plate switch and the input switches.
-PRECHARGE_STAGES = 6
+# Inverter stages from track to trk, which lets the top-plate switches open first, and
+# from trk's rise to the boost request (late), with the pre-charge closing after the first
+# PRECHARGE_TAP of them. The tap leaves the reference and vcm switches time to open.
 SAMPLE_STAGES = 4
+PRECHARGE_STAGES = 6
+PRECHARGE_TAP = 4
 DELAY_LENGTH_UM = 0.5
+RISE_DELAY_LENGTH_UM = 0.7
+RISE_DELAY_WIDTH_UM = 0.42
+
+# Length of the pull-up that delays the gate's pull-down after the capacitor's bottom plate is grounded
+GROUND_LENGTH_UM = 1.0
 
 # The comparator's valid can rise before its SR latch outputs (42 ps before outp at tt), so
 # the logic could capture the old outp. The quantizer's valid therefore comes out through
@@ -27,8 +34,8 @@ PORTS = (["vinp", "vinn", "vrefp", "vrefn", "vcm", "ibias", "clk", "track"]
          + [f"dac_p{bit}" for bit in range(GROUP_BITS)]
          + [f"dac_n{bit}" for bit in range(GROUP_BITS)]
          + [f"dac_en{bit}" for bit in range(GROUP_BITS)]
-         + ["cal"] + [f"trim{bit}" for bit in range(GROUP_BITS)]
-         + ["outp", "outn", "valid", "vdd", "vss"])
+         + ["term_p", "term_n", "cal"] + [f"trim{bit}" for bit in range(GROUP_BITS)]
+         + ["outp", "outn", "valid", "topp", "topn", "vdd", "vss"])
 
 
 def quantizer(sizes, support, name="quantizer"):
@@ -39,34 +46,47 @@ def quantizer(sizes, support, name="quantizer"):
     inverts the sample. outp is then high when vinp - vinn is above the DAC level.
     """
     comparator, switches = sizes["comparator"], sizes["switches"]
+    drivers = support["drivers"]
     dac = sizes["dac"]
     cell = Cell(name, list(PORTS))
     logic = Logic(cell, comparator)
+    top_drive = tuple(split(float(comparator[role]["w"]) * 2, float(comparator[role]["l"])) for role in ("clock_n", "clock_p"))
 
     # close the top-plate switches while track or cal is high
     logic.group = "top-plate drivers"
-    top_drive = tuple(split(float(comparator[role]["w"]) * 2, float(comparator[role]["l"])) for role in ("clock_n", "clock_p"))
     logic.nor("TOP", ["track", "cal"], "topb")
-    for side in SIDES:
-        logic.inv(f"TD{side.upper()}A", "topb", f"tn{side}", strength=top_drive)
-        logic.inv(f"TD{side.upper()}B", "topb", f"tb{side}")
-        logic.inv(f"TD{side.upper()}C", f"tb{side}", f"tp{side}", strength=top_drive)
+    logic.inv("TDN", "topb", "tn", strength=top_drive)
+    logic.inv("TDP", "tn", "tp", strength=top_drive)
 
-    # let the input switches follow track after the top plates, never while cal is high
+    # let the inputs follow track after the top plates, never while cal is high
     logic.group = "track drivers"
     logic.inv("TRI", "track", "trackb")
     logic.nor("TRC", ["trackb", "cal"], "trk0")
-    logic.chain("TRD", "trk0", "trk1", SAMPLE_STAGES - 2)
-    logic.inv("TRB", "trk1", "trkb", strength=top_drive)
-    logic.inv("TRK", "trkb", "trk")
-    logic.nor("HLD", ["trk", "cal"], "hold0")
-    logic.inv("HLA", "hold0", "holdb")
-    logic.inv("HLB", "holdb", "hold", strength=top_drive)
+    logic.chain("TRD", "trk0", "trk", SAMPLE_STAGES)
 
-    # request the boost a pre-charge time after trk
+    # pre-charge from the tap until the boost is up, and request the boost at late
     logic.group = "pre-charge timing"
-    logic.chain("PCT", "trk", "late1", PRECHARGE_STAGES - 1, length=DELAY_LENGTH_UM)
+    logic.delay("PCT", "trk", "late1", PRECHARGE_STAGES - 1, RISE_DELAY_LENGTH_UM, RISE_DELAY_WIDTH_UM)
     logic.inv("PCL", "late1", "late", strength=top_drive)
+    logic.nand("PCS", ["trk", f"pct{PRECHARGE_TAP - 1}", "pd"], "pcx")
+    logic.inv("PCN", "pcx", "pcn", strength=drivers["precharge_n"])
+    logic.inv("PCP", "pcn", "pcb", strength=drivers["precharge_p"])
+
+    # sequence the boost: phib at once, pd at once when the boost starts and a delay after it ends, phid after pd.
+    # pd's pull-up is a long PMOS alone, because a long device on both sides would kick pd past the rails.
+    logic.group = "boost timing"
+    logic.nand("BST", ["late", "trk"], "phib", strength=drivers["ground"])
+    logic.inv("BSI", "phib", "phi")
+    cell.mosfet(logic.group, "MBSPN", NFET, "pd", "phi", "vss", comparator["clock_n"])
+    cell.mosfet(logic.group, "MBSPP", PFET, "pd", "phi", "vdd", {"w": RISE_DELAY_WIDTH_UM, "l": GROUND_LENGTH_UM, "nf": 1})
+    logic.inv("BSD", "pd", "phid")
+
+    # let the plates leave their inputs once both boosted gates and the pre-charge are seen open
+    logic.group = "hold"
+    logic.nor("VOK", ["trk0", "m1p", "m1n", "pcn"], "vokx")
+    logic.inv("VOB", "vokx", "vokb", strength=drivers["vok_buffer"])
+    logic.inv("VOD", "vokb", "vok", strength=drivers["vok"])
+    logic.nor("HLD", ["vokb", "cal"], "h", strength=drivers["hold"])
 
     # delay valid until outp and outn have settled
     cell.add("valid delay", Instance("VLD", "valid_delay", ["validc", "valid", "vdd", "vss"]))
@@ -74,8 +94,8 @@ def quantizer(sizes, support, name="quantizer"):
     # top-plate switches
     for side in SIDES:
         group = f"top-plate switch {side}"
-        cell.mosfet(group, f"MT{side.upper()}N", NFET, f"top{side}", f"tn{side}", "vcm", switches["top_n"])
-        cell.mosfet(group, f"MT{side.upper()}P", PFET, f"top{side}", f"tp{side}", "vcm", switches["top_p"])
+        cell.mosfet(group, f"MT{side.upper()}N", NFET, f"top{side}", "tn", "vcm", switches["top_n"])
+        cell.mosfet(group, f"MT{side.upper()}P", PFET, f"top{side}", "tp", "vcm", switches["top_p"])
 
     # arrays
     groups = [int(units) for units in dac["groups"]]
@@ -84,14 +104,19 @@ def quantizer(sizes, support, name="quantizer"):
         pins = [f"top{side}"] + [f"b{side}{bit}" for bit in bits] + [f"b{side}t"]
         cell.add("arrays", Instance(f"DAC{side.upper()}", "cdac", pins))
 
-    # bottom-plate switches of every group
+    # one bootstrap a side
     for side, sampled in (("p", "vinn"), ("n", "vinp")):
-        for units, bit in zip(groups, bits):
-            pins = [sampled, f"b{side}{bit}", "vrefp", "vrefn", "vcm", "trkb", "hold", "late",
-                    f"dac_en{bit}", f"dac_{side}{bit}", "vdd", "vss"]
-            cell.add(f"switches {side}", Instance(f"SW{side.upper()}{bit}", f"switch{units}", pins))
-        pins = [sampled, f"b{side}t", "vrefp", "vrefn", "vcm", "trkb", "hold", "late", "vss", "vss", "vdd", "vss"]
-        cell.add(f"switches {side}", Instance(f"SW{side.upper()}T", "switch1", pins))
+        pins = [sampled, f"g{side}", "phib", "phid", "pd", f"m1{side}", "vdd", "vss"]
+        cell.add("bootstraps", Instance(f"BST{side.upper()}", "bootstrap", pins))
+
+    # both plates of every group, and each side's terminating unit
+    for units, bit in zip(groups, bits):
+        pins = ["vinn", "vinp", f"bp{bit}", f"bn{bit}", "gp", "gn", "vrefp", "vrefn", "vcm", "pcn", "pcb",
+                "h", "vok", f"dac_en{bit}", f"dac_p{bit}", f"dac_n{bit}", "vdd", "vss"]
+        cell.add("switches", Instance(f"SW{bit}", f"group{units}", pins))
+    for side, sampled in (("p", "vinn"), ("n", "vinp")):
+        pins = [sampled, f"b{side}t", f"g{side}", "vrefn", "vcm", "pcn", "pcb", "h", "vok", f"term_{side}", "vdd", "vss"]
+        cell.add("switches", Instance(f"SWT{side.upper()}", "terminal", pins))
 
     # trimmed comparator on the top plates
     pins = ["topp", "topn"] + ["validc" if port == "valid" else port for port in trim.PORTS[2:]]
@@ -110,8 +135,9 @@ def valid_delay(sizes, name="valid_delay"):
 
 def library(sizes, support):
     """Every subcircuit of the quantizer, leaves first; support is from switch_sizes.support_sizes."""
-    cells = [trimmed_comparator(sizes["comparator"], sizes["trim"]), valid_delay(sizes), cdac(sizes)]
-    for units in sorted(support, reverse=True):
+    cells = [trimmed_comparator(sizes["comparator"], sizes["trim"]), valid_delay(sizes), cdac(sizes), bootstrap(support)]
+    for units in sorted({int(units) for units in sizes["dac"]["groups"]}, reverse=True):
         cells.append(group_switches(sizes, support, units))
+    cells.append(terminal_switches(sizes, support))
     cells.append(quantizer(sizes, support))
     return cells

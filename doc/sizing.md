@@ -17,12 +17,12 @@ Widths are per finger, and a group of k units has k unit switches in parallel. T
 | Trim unit | 2 in series of 1.00 / 17.4 um | unit current 143.5 nA at tt_27, between range (87.8 nA at ss_m40) and residual (234.7 nA at ff_85); cell sigma needs 14.8 um2 at ff_m40 | ss_m40 | range 11.32 mV against 6.93 mV at ss_m40, residual 0.679 mV at ff_85, cell sigma 0.65 % at ff_m40 |
 | Trim cells | 1 + 2 + 4 + 8 + 16 units, 1 calibration unit | 5-bit offset binary, each cell steered to one pre-amplifier output | - | the calibration unit is switched on while cal is high and shifts the threshold by half a step |
 | Trim steering switch | 0.500 / 0.150 um | minimum size, carries at most 16 units | - | - |
-| DAC unit capacitor | 2.90 x 2.90 um, 18.6 fF | largest side of: kT/C 0.213 um (tt_85), attenuation 2.88 um (sf_m40), DNL 0.282 um (all), unit sigma 0.447 um (all), minimum MiM 1.00 um (all) | sf_m40 | kT/C 0.129 mV at tt_85, DNL sigma 0.0061 LSB |
-| Input switch (a unit) | 0.500 / 0.150 um | bootstrapped NMOS, third harmonic -108.1 dBc at ss_85, minimum width | ss_85 | third harmonic -108.1 dBc against -50 dBc |
-| VCM switch NMOS and PMOS (a unit) | 1.50 / 0.150 um and 3.00 / 0.150 um | DAC settling in 7 time constants at ss_m40 | ss_m40 | 3.42 ns of 10.0 ns |
-| VREFP switch (a unit) | 0.500 / 0.150 um | minimum width, settles in 7 time constants at every corner | sf_m40 | 1.80 ns of 10.0 ns |
-| VREFN switch (a unit) | 0.500 / 0.150 um | minimum width, settles in 7 time constants at every corner | ss_85 | 0.46 ns of 10.0 ns |
-| Top-plate switch NMOS and PMOS (a side) | 3.50 / 0.150 um and 2 x 3.50 / 0.150 um | tracking in 7 time constants at ss_m40 | ss_m40 | tracking 32.5 ns of 48 ns |
+| DAC unit capacitor | 3.05 x 3.05 um, 20.5 fF | largest side of: kT/C 0.213 um (tt_85), attenuation 3.03 um (sf_m40), DNL 0.282 um (all), unit sigma 0.447 um (all), minimum MiM 1.00 um (all) | sf_m40 | kT/C 0.123 mV at tt_85, DNL sigma 0.0058 LSB |
+| Input switch (a unit) | 0.500 / 0.150 um | bootstrapped NMOS, third harmonic -107.2 dBc at ss_85, minimum width | ss_85 | third harmonic -107.2 dBc against -50 dBc |
+| VCM switch NMOS and PMOS (a unit) | 1.50 / 0.150 um and 3.00 / 0.150 um | DAC settling in 7 time constants at ss_m40 | ss_m40 | 3.76 ns of 10.0 ns |
+| VREFP switch (a unit) | 0.500 / 0.150 um | minimum width, settles in 7 time constants at every corner | sf_m40 | 1.98 ns of 10.0 ns |
+| VREFN switch (a unit) | 0.500 / 0.150 um | minimum width, settles in 7 time constants at every corner | ss_85 | 0.51 ns of 10.0 ns |
+| Top-plate switch NMOS and PMOS (a side) | 4.00 / 0.150 um and 2 x 4.00 / 0.150 um | tracking in 7 time constants at ss_m40 | ss_m40 | tracking 29.5 ns of 48 ns |
 
 ## Budgets
 
@@ -35,19 +35,19 @@ Widths are per finger, and a group of k units has k unit switches in parallel. T
 | trim cell sigma | ff_m40 | 0.651 % | at most 1.00 % | +35 % | met |
 | comparator noise | sf_85 | 0.129 mV | at most 0.500 mV | +74 % | met |
 | equalizer imbalance under a saturating input | ss_85 | 0.213 mV | at most 0.250 mV | +15 % | met |
-| kT/C noise | tt_85 | 0.129 mV | at most 1.08 mV | +88 % | met |
+| kT/C noise | tt_85 | 0.123 mV | at most 1.08 mV | +89 % | met |
 | attenuation by the top-plate parasitic | sf_m40 | 0.802 | at least 0.800 | +0 % | met |
-| tracking, 7 time constants | ss_m40 | 32.5 ns | at most 48.0 ns | +32 % | met |
-| DAC settling through the vcm switch | ss_m40 | 3.42 ns | at most 10.0 ns | +66 % | met |
-| DAC settling through the vrefp switch | sf_m40 | 1.80 ns | at most 10.0 ns | +82 % | met |
-| DAC settling through the vrefn switch | ss_85 | 0.464 ns | at most 10.0 ns | +95 % | met |
-| tracking third harmonic | ss_85 | -108 dBc | at most -50.0 dBc | +58.1 dB | met |
-| supply current | fs_85 | 144 uA | at most 200 uA | +28 % | met |
-| DNL at the major carry, 4 sigma | all | 0.0243 LSB | at most 0.250 LSB | +90 % | met |
-| DAC unit sigma | all | 0.154 % | at most 1.00 % | +85 % | met |
-| area estimate | all | 24898 um2 | at most 60000 um2 | +59 % | met |
+| tracking, 7 time constants | ss_m40 | 29.5 ns | at most 48.0 ns | +39 % | met |
+| DAC settling through the vcm switch | ss_m40 | 3.76 ns | at most 10.0 ns | +62 % | met |
+| DAC settling through the vrefp switch | sf_m40 | 1.98 ns | at most 10.0 ns | +80 % | met |
+| DAC settling through the vrefn switch | ss_85 | 0.511 ns | at most 10.0 ns | +95 % | met |
+| tracking third harmonic | ss_85 | -107 dBc | at most -50.0 dBc | +57.2 dB | met |
+| supply current | ff_85 | 79.7 uA | at most 200 uA | +60 % | met |
+| DNL at the major carry, 4 sigma | all | 0.0231 LSB | at most 0.250 LSB | +91 % | met |
+| DAC unit sigma | all | 0.147 % | at most 1.00 % | +85 % | met |
+| area estimate | all | 18448 um2 | at most 60000 um2 | +69 % | met |
 
-The kT/C noise is 0.129 mV rms at tt_85, 76.4 dB below a full-scale sine and 38.5 dB below the quantization noise of 10.8 mV. The Pelgrom offset sigma of 1.42 mV (sf_85) takes 5 sigma = 7.12 mV of a trim range that is 11.32 mV at its narrowest (ss_m40). The comparator noise of 0.129 mV (sf_85) is 0.0042 of an LSB at the comparator input at its worst (sf_85), where an LSB is 37.5 mV times the attenuation.
+The kT/C noise is 0.123 mV rms at tt_85, 76.8 dB below a full-scale sine and 38.9 dB below the quantization noise of 10.8 mV. The Pelgrom offset sigma of 1.42 mV (sf_85) takes 5 sigma = 7.12 mV of a trim range that is 11.32 mV at its narrowest (ss_m40). The comparator noise of 0.129 mV (sf_85) is 0.0042 of an LSB at the comparator input at its worst (sf_85), where an LSB is 37.5 mV times the attenuation.
 
 While the latch holds its decision, the equalizer shorts the pre-amplifier outputs. The imbalance it leaves under a saturating input is 0.213 mV at the input at ss_85, against 0.250 mV, which is 0.25 of the 1 mV residual offset. The trim residual of 0.679 mV (ff_85) and that share add up to 0.929 mV.
 
@@ -97,41 +97,41 @@ DAC and switches, with on-resistance from a 1 mV drop across each switch:
 
 | Corner | Top plate (fF) | Attenuation | kT/C (mV) | Input (kohm) | Top (kohm) | VCM (kohm) | VREFP (kohm) | VREFN (kohm) | Tracking (ns) | HD3 (dBc) |
 |---|---|---|---|---|---|---|---|---|---|---|
-| tt_m40 | 140.4 | 0.809 | 0.104 | 2.15 | 3.73 | 11.12 | 10.61 | 2.08 | 15.83 | -113.5 |
-| tt_27 | 137.2 | 0.813 | 0.118 | 2.62 | 2.11 | 5.75 | 10.04 | 2.53 | 9.15 | -111.4 |
-| tt_85 | 134.8 | 0.815 | 0.129 | 3.01 | 1.44 | 3.74 | 9.65 | 2.91 | 6.38 | -110.0 |
-| ss_m40 | 140.2 | 0.809 | 0.104 | 2.64 | 7.72 | 26.23 | 12.94 | 2.50 | 32.51 | -111.7 |
-| ss_27 | 137.5 | 0.812 | 0.118 | 3.25 | 3.71 | 10.77 | 12.14 | 3.08 | 15.90 | -109.5 |
-| ss_85 | 135.2 | 0.815 | 0.129 | 3.75 | 2.29 | 6.08 | 11.60 | 3.56 | 10.03 | -108.1 |
-| ff_m40 | 140.4 | 0.809 | 0.104 | 1.80 | 1.92 | 5.13 | 8.69 | 1.79 | 8.25 | -114.6 |
-| ff_27 | 136.9 | 0.813 | 0.118 | 2.17 | 1.25 | 3.23 | 8.34 | 2.17 | 5.51 | -112.5 |
-| ff_85 | 134.3 | 0.816 | 0.129 | 2.48 | 0.95 | 2.41 | 8.08 | 2.49 | 4.26 | -111.0 |
-| sf_m40 | 146.9 | 0.802 | 0.104 | 1.87 | 2.04 | 5.12 | 13.81 | 1.82 | 8.76 | -115.5 |
-| sf_27 | 142.1 | 0.807 | 0.118 | 2.28 | 1.57 | 3.94 | 12.34 | 2.21 | 6.83 | -113.3 |
-| sf_85 | 138.7 | 0.811 | 0.129 | 2.62 | 1.28 | 3.21 | 11.46 | 2.55 | 5.66 | -111.8 |
-| fs_m40 | 137.7 | 0.812 | 0.104 | 2.53 | 6.85 | 21.97 | 8.85 | 2.44 | 28.89 | -111.4 |
-| fs_27 | 134.7 | 0.816 | 0.118 | 3.08 | 2.43 | 6.56 | 8.66 | 2.96 | 10.53 | -109.5 |
-| fs_85 | 132.5 | 0.818 | 0.129 | 3.53 | 1.51 | 3.92 | 8.50 | 3.39 | 6.74 | -108.2 |
+| tt_m40 | 155.2 | 0.809 | 0.099 | 2.15 | 3.14 | 11.12 | 10.61 | 2.08 | 14.69 | -112.7 |
+| tt_27 | 152.2 | 0.811 | 0.112 | 2.62 | 1.83 | 5.75 | 10.04 | 2.53 | 8.78 | -110.6 |
+| tt_85 | 149.8 | 0.814 | 0.123 | 3.01 | 1.25 | 3.74 | 9.65 | 2.91 | 6.19 | -109.2 |
+| ss_m40 | 155.0 | 0.809 | 0.099 | 2.64 | 6.35 | 26.23 | 12.94 | 2.50 | 29.51 | -110.8 |
+| ss_27 | 152.4 | 0.811 | 0.112 | 3.25 | 3.18 | 10.77 | 12.14 | 3.08 | 15.04 | -108.7 |
+| ss_85 | 150.2 | 0.814 | 0.123 | 3.75 | 1.99 | 6.08 | 11.60 | 3.56 | 9.68 | -107.2 |
+| ff_m40 | 155.3 | 0.808 | 0.099 | 1.80 | 1.51 | 5.13 | 8.69 | 1.79 | 7.16 | -113.8 |
+| ff_27 | 151.9 | 0.812 | 0.112 | 2.17 | 1.10 | 3.23 | 8.34 | 2.17 | 5.35 | -111.6 |
+| ff_85 | 149.3 | 0.814 | 0.123 | 2.48 | 0.84 | 2.41 | 8.08 | 2.49 | 4.23 | -110.1 |
+| sf_m40 | 161.6 | 0.802 | 0.099 | 1.87 | 1.75 | 5.12 | 13.81 | 1.82 | 8.31 | -114.7 |
+| sf_27 | 157.1 | 0.807 | 0.112 | 2.28 | 1.37 | 3.94 | 12.34 | 2.21 | 6.60 | -112.5 |
+| sf_85 | 153.7 | 0.810 | 0.123 | 2.62 | 1.12 | 3.21 | 11.46 | 2.55 | 5.50 | -110.9 |
+| fs_m40 | 152.6 | 0.811 | 0.099 | 2.53 | 5.74 | 21.97 | 8.85 | 2.44 | 26.68 | -110.6 |
+| fs_27 | 149.7 | 0.814 | 0.112 | 3.08 | 2.11 | 6.56 | 8.66 | 2.96 | 10.11 | -108.7 |
+| fs_85 | 147.6 | 0.816 | 0.123 | 3.53 | 1.31 | 3.92 | 8.50 | 3.39 | 6.53 | -107.3 |
 
 Supply current estimate. The tail, the bias and the trim cells draw a static current, and the latch charges its nodes every clock cycle. The switch cells' current while tracking comes from a transient of the tracking phase, their static current from an operating point of each later state weighted by its time, and their edges from the charge that each rising net stores. Logic is the quantizer's own gates with the switch cells' inputs as their load, and vrefp is the DAC's draw on the reference:
 
 | Corner | Total (uA) | Tail (uA) | Bias (uA) | Trim (uA) | Latch (uA) | Tracking (uA) | Static (uA) | Edges (uA) | Logic (uA) | vrefp (uA) |
 |---|---|---|---|---|---|---|---|---|---|---|
-| tt_m40 | 82.4 | 39.9 | 10.0 | 4.75 | 1.99 | 4.1 | 0.00 | 17.3 | 2.71 | 1.73 |
-| tt_27 | 89.7 | 40.0 | 10.0 | 4.45 | 1.92 | 10.2 | 0.06 | 18.6 | 2.85 | 1.73 |
-| tt_85 | 103.4 | 40.0 | 10.0 | 4.26 | 2.01 | 20.8 | 1.34 | 20.2 | 3.09 | 1.73 |
-| ss_m40 | 80.9 | 40.2 | 10.0 | 4.51 | 1.99 | 3.2 | 0.00 | 16.6 | 2.67 | 1.73 |
-| ss_27 | 84.9 | 40.2 | 10.0 | 4.24 | 1.99 | 6.1 | 0.00 | 17.9 | 2.79 | 1.73 |
-| ss_85 | 92.8 | 40.2 | 10.0 | 4.07 | 1.95 | 12.5 | 0.18 | 19.3 | 2.94 | 1.73 |
-| ff_m40 | 87.3 | 39.6 | 10.0 | 5.00 | 1.91 | 8.5 | 0.01 | 17.7 | 2.76 | 1.73 |
-| ff_27 | 102.9 | 39.7 | 10.0 | 4.67 | 2.03 | 21.7 | 0.74 | 19.4 | 2.97 | 1.73 |
-| ff_85 | 131.4 | 39.7 | 10.0 | 4.47 | 2.08 | 38.9 | 9.50 | 21.2 | 3.77 | 1.73 |
-| sf_m40 | 79.3 | 39.3 | 10.0 | 4.85 | 1.91 | 2.6 | 0.00 | 16.3 | 2.60 | 1.73 |
-| sf_27 | 81.6 | 39.5 | 10.0 | 4.53 | 1.99 | 3.7 | 0.01 | 17.5 | 2.71 | 1.73 |
-| sf_85 | 86.5 | 39.5 | 10.0 | 4.33 | 1.97 | 6.7 | 0.37 | 19.0 | 2.88 | 1.73 |
-| fs_m40 | 98.2 | 40.4 | 10.0 | 4.71 | 1.91 | 18.3 | 0.00 | 18.3 | 2.85 | 1.73 |
-| fs_27 | 118.9 | 40.4 | 10.0 | 4.42 | 1.95 | 37.2 | 0.27 | 19.8 | 3.01 | 1.73 |
-| fs_85 | 143.6 | 40.4 | 10.0 | 4.24 | 2.06 | 56.2 | 4.05 | 21.5 | 3.43 | 1.73 |
+| tt_m40 | 73.0 | 39.9 | 10.0 | 4.75 | 1.99 | 6.0 | 0.00 | 3.0 | 5.41 | 1.90 |
+| tt_27 | 74.1 | 40.0 | 10.0 | 4.45 | 1.92 | 6.8 | 0.02 | 3.3 | 5.85 | 1.90 |
+| tt_85 | 75.8 | 40.0 | 10.0 | 4.26 | 2.01 | 7.3 | 0.38 | 3.4 | 6.56 | 1.90 |
+| ss_m40 | 72.8 | 40.2 | 10.0 | 4.51 | 1.99 | 6.0 | 0.00 | 2.9 | 5.25 | 1.90 |
+| ss_27 | 73.8 | 40.2 | 10.0 | 4.24 | 1.99 | 6.8 | 0.00 | 3.1 | 5.62 | 1.90 |
+| ss_85 | 74.8 | 40.2 | 10.0 | 4.07 | 1.95 | 7.2 | 0.05 | 3.3 | 6.06 | 1.90 |
+| ff_m40 | 73.3 | 39.6 | 10.0 | 5.00 | 1.91 | 6.2 | 0.00 | 3.1 | 5.55 | 1.90 |
+| ff_27 | 74.8 | 39.7 | 10.0 | 4.67 | 2.03 | 6.6 | 0.21 | 3.4 | 6.25 | 1.90 |
+| ff_85 | 79.7 | 39.7 | 10.0 | 4.47 | 2.08 | 7.4 | 2.72 | 3.6 | 7.82 | 1.90 |
+| sf_m40 | 71.8 | 39.3 | 10.0 | 4.85 | 1.91 | 5.7 | 0.00 | 2.9 | 5.17 | 1.90 |
+| sf_27 | 72.9 | 39.5 | 10.0 | 4.53 | 1.99 | 6.3 | 0.00 | 3.1 | 5.67 | 1.90 |
+| sf_85 | 74.1 | 39.5 | 10.0 | 4.33 | 1.97 | 6.9 | 0.12 | 3.3 | 6.13 | 1.90 |
+| fs_m40 | 74.5 | 40.4 | 10.0 | 4.71 | 1.91 | 6.8 | 0.00 | 3.1 | 5.62 | 1.90 |
+| fs_27 | 75.5 | 40.4 | 10.0 | 4.42 | 1.95 | 7.2 | 0.07 | 3.4 | 6.14 | 1.90 |
+| fs_85 | 78.0 | 40.4 | 10.0 | 4.24 | 2.06 | 7.7 | 1.09 | 3.6 | 7.01 | 1.90 |
 
 ## Design choices
 
@@ -164,7 +164,7 @@ The equations take these values as given. Lengths are in um, capacitances in fF 
 | ktc_share | 0.1 |
 | dnl_sigmas | 4 |
 | attenuation_min | 0.8 |
-| top_plate_wiring_ff | 10 |
+| top_plate_wiring_ff | 24 |
 | mim_grid_um | 0.05 |
 | range_sigmas | 5 |
 | cell_sigmas | 3 |
