@@ -142,6 +142,11 @@ The table counts the elements of each extracted netlist and gives the cost of a 
 
 The sparser netlist alone does not make the trimmed comparator cheap. With KLU at ngspice's default pivot tolerance (``pivrel`` of 0.001), the time step collapses and each time point takes about 40 Newton iterations, where ngspice's own sparse solver takes 3.3 on the same netlist. KLU refactors with the pivots of its last full factorization, and on this netlist those pivots lose accuracy as the time step changes. Adding ``pivrel=0.01`` to the options brings the iterations back to 3.3 and leaves the comparator at 0.18 s a cycle.
 
+Supply bench
+------------
+
+``benches/supply/run.py`` runs, at each corner, the sizing's operating point, the supply estimate's decks (a tracking transient at a 0.2 ns maximum step, then operating points) and a transient of the whole quantizer through one conversion (8 clock cycles at a 200 ps maximum step). On the lean switching of 497 MOSFETs it took 16 s to 23 s of wall time a corner, three corners at a time, on the working tree on top of commit 2e9f5bc (the table in ``doc/quantizer.rst``). CI does not run it; ``tests/test_estimates.py`` runs its fs 85 °C corner.
+
 Time-step check
 ---------------
 
