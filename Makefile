@@ -1,7 +1,7 @@
 PYTHON ?= python3
 SPEC ?= specs/quantizer.yaml
 
-.PHONY: all install netlist layout test cosim op signoff clean
+.PHONY: all install netlist layout test cosim cosim-step op signoff clean
 
 all: install netlist layout
 
@@ -29,6 +29,9 @@ test: install
 
 cosim: build/netlist/comparator.spice
 	$(PYTHON) benches/cosim/run.py
+
+cosim-step: build/netlist/comparator.spice
+	$(PYTHON) benches/cosim/run.py --compare 50p
 
 op: all
 	signoff extract signoff/quantizer.toml comparator

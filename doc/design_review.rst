@@ -234,7 +234,7 @@ The plan's changes after the first landing were reviewed once before they were b
      - The bench table did not fit the CI hour at 1,495 MOSFETs and about 15 s of CPU a clock cycle.
      - CI over 60 minutes
      - One bootstrap a side, one decoder a group for both sides: 497 MOSFETs.
-     - ``tests/test_switching.py`` holds the count at 500 or fewer. ``doc/timing.rst``: 1.13 s a clock cycle at tt on the schematic against 4.14 s in the same deck before. The extracted quantizer is not drawn yet.
+     - ``tests/test_switching.py`` holds the count at 500 or fewer. ``doc/timing.rst``: 1.13 s a clock cycle at tt on the schematic against 4.14 s in the same deck before. ``make cosim-step`` (not in CI): the d_cosim bench at a 200 ps maximum step agrees with 50 ps within 2.9 µV at all 24 decisions, for 5.0 s against 9.0 s a clock cycle. The extracted quantizer is not drawn yet.
    * - CR-3
      - A terminating unit switched as one more group of the complementary decoder moves the residue by a whole LSB.
      - blocks reuse

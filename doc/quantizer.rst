@@ -163,9 +163,9 @@ When ``outp`` is high, group g of the positive side goes to vrefn (``dac_p`` low
 
 The sixth decision moves no group. It sends one terminating unit to vrefn instead, the positive side's when ``outp`` is high (``term_p``) and the negative side's when it is low (``term_n``). This moves the top-plate difference by half an LSB, so ``topp`` and ``topn`` then hold the residue, the input less the code centre, within ±0.5 LSB times the attenuation. The control is high from the capture of the sixth decision in phase 7 until ``track`` rises at the falling edge of ``clk`` in the same phase, so the loop filter must sample the top plates within that half cycle. At every other time both controls are low and the terminating units sit at vcm or track the input. When ``valid`` does not rise in phase 7, the falling edge of ``clk`` captures the sixth decision just as ``track`` rises, so the code is still right but that conversion leaves no residue. ``rtl/tb/tb_sar_logic.v`` checks the side and timing of both controls, and the residue of its DAC model over a ramp through all 64 codes.
 
-``make cosim`` runs ``rtl/sar_logic.v`` in Icarus Verilog through ngspice's d_cosim against ``build/netlist/quantizer.spice`` at tt, with the trim at code 16, and reads each code and the residue 1 ns before ``track`` rises. ``benches/cosim/check.py`` passes a conversion whose code is within one code of the ideal and whose residue is within half an LSB. A run of ``benches/cosim/run.py`` on the working tree after commit 862e655, with the SAR logic of ccad01f, converted -0.9 V, -0.1 V, +0.3 V and +1.1 V to codes 8, 29, 40 and 61, which are their ideal codes, in 90 s to 144 s of ngspice over three runs (891 s with the previous switching). It is too slow for CI, which builds the netlist but does not run this bench. The run covers tt only, without mismatch.
+``make cosim`` runs ``rtl/sar_logic.v`` in Icarus Verilog through ngspice's d_cosim against ``build/netlist/quantizer.spice`` at tt, with the trim at code 16, at a 200 ps maximum step. It reads each code, the top-plate difference 0.2 ns before each of the six clock edges where the comparator decides, and the residue 1 ns before ``track`` rises. The four input levels, -0.88125 V, -0.09375 V, +0.31875 V and +1.10625 V, lie half an LSB from the edges of their codes. ``benches/cosim/check.py`` passes a conversion whose code is the ideal one and whose residue is within half an LSB. ``make cosim-step`` runs the bench at 200 ps and at 50 ps side by side, and fails when the top-plate difference before any decision differs by more than 0.5 mV between the two runs. The bench is too slow for CI, which builds the netlist but does not run it. It covers tt only, without mismatch.
 
-Read 1 ns before ``track`` rises, its residues were -15.24 mV, -5.08 mV, -15.24 mV and -5.08 mV, against -15.41 mV, -5.14 mV, -15.41 mV and -5.14 mV for the input less the code centre times the attenuation (0.822). The first and third inputs lie exactly on a code edge, where the residue is half an LSB.
+A run of ``make cosim-step`` on the working tree on top of commit 34a37e3 converted the four levels to 8, 29, 40 and 61, their ideal codes, at both steps. Before the sixth decision, the top-plate difference was ±16.6 mV, half an LSB times an attenuation of 0.885, and the residue after the terminating unit was within 6.3 µV of zero, as it should be for levels at the centre of their codes. Before the first decision the difference was -0.7407 V for -0.88125 V, an attenuation of 0.841. The attenuation is larger for small top-plate differences than for large ones, and both figures are above the 0.811 that the sizing predicts at tt 27 °C (``doc/sizing.md``). For the 656 fF of DAC capacitance a side (32 units of 20.5 fF), the two attenuations mean about 85 fF and 124 fF of top-plate parasitic, where the sizing counts 152.2 fF, so the sizing's attenuation errs on the safe side. The 200 ps and 50 ps runs agreed within 2.9 µV at every decision (``doc/timing.rst``).
 
 Supply current and area
 -----------------------

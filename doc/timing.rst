@@ -32,7 +32,7 @@ A clean clone of commit 31f073d, run by ``.ci/run`` with CI=true and an empty HO
 
 The offset bench is over its budget by a factor of 4.4. The budget assumed 54 ms for a 25 ns cycle, and a cycle of the extracted comparator costs about 1.4 s. CI prints the offset bench's runs against this budget on each run (``sugtrim offset-summary``). signoff records no CPU time for a single run, so the summary gives each run's wall time, from the write of its deck to the last write of its log, and the wall time of the whole spec check from ``report.json``. With one ngspice thread a run and no more runs than cores, the wall time is at least the CPU time.
 
-The d_cosim bench of the whole quantizer (``make cosim``, four conversions, 900 ns at a 50 ps maximum step) took 891 s of ngspice on one thread with the first switching, and 90 s to 144 s in three runs with the lean switching of 497 MOSFETs (working tree on top of commit ccad01f). CI does not run it.
+The d_cosim bench of the whole quantizer (``make cosim``, four conversions, 900 ns) took 891 s of ngspice on one thread with the first switching at a 50 ps maximum step, and 90 s to 144 s in three runs with the lean switching of 497 MOSFETs (working tree on top of commit ccad01f). It now runs at a 200 ps maximum step. CI does not run it.
 
 .. list-table:: Whole quantizer on the schematic at tt, 10 clock cycles at a 200 ps maximum step, one ngspice thread, ``rusage all``
    :header-rows: 1
@@ -53,7 +53,30 @@ The d_cosim bench of the whole quantizer (``make cosim``, four conversions, 900 
      - 6,946
      - 1,813
 
-Both rows come from the same deck, run on the working tree on top of commit ccad01f with the netlist of each switching. The d_cosim bench at a 200 ps maximum step, compared with 50 ps by the top-plate voltage before each decision, is not run yet.
+Both rows come from the same deck, run on the working tree on top of commit ccad01f with the netlist of each switching.
+
+The d_cosim bench was run at 200 ps and at 50 ps side by side, each on one ngspice thread (``make cosim-step``, working tree on top of commit 34a37e3, netlist of a fresh ``sugtrim design``). Its input levels lie half an LSB from the edges of their codes. Both runs gave the ideal codes 8, 29, 40 and 61. The top-plate difference 0.2 ns before each of the 24 decisions differs by 2.9 µV at most between the two steps, where ``benches/cosim/check.py`` allows 0.5 mV. The least margin of a decision is about 16.6 mV.
+
+.. list-table:: d_cosim bench, 36 clock cycles at tt on the schematic, ``rusage all``
+   :header-rows: 1
+
+   * - Maximum step
+     - Analysis CPU
+     - CPU a clock cycle
+     - Newton iterations
+     - Accepted time points
+   * - 200 ps
+     - 180.6 s
+     - 5.0 s
+     - 43,029
+     - 9,390
+   * - 50 ps
+     - 324.5 s
+     - 9.0 s
+     - 77,234
+     - 21,300
+
+A clock cycle of this bench costs about four times as much as a cycle of the 10-cycle deck above, with 1,195 Newton iterations a cycle against 695. The cause is not measured yet. A first run of the same two decks, also side by side, took 146.8 s and 297.2 s with the same iteration counts.
 
 The schematic runs below came first, on the first version of the offset bench, whose ramps took 55 cycles.
 

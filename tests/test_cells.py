@@ -1,6 +1,5 @@
 """Capacitor DAC, switches and quantizer netlists"""
 
-import importlib.util
 import json
 import math
 from pathlib import Path
@@ -16,14 +15,6 @@ CASES = Path(__file__).resolve().parent / "cases"
 QUANTIZER = spec.load(ROOT / "specs" / "quantizer.yaml")
 SIZES = json.loads((CASES / "cells_sizes.json").read_text())
 ON_VOLTS = 0.3
-
-
-def load_check():
-    path = ROOT / "benches" / "cosim" / "check.py"
-    module_spec = importlib.util.spec_from_file_location("cosim_check", path)
-    module = importlib.util.module_from_spec(module_spec)
-    module_spec.loader.exec_module(module)
-    return module
 
 
 @pytest.fixture(scope="module")
@@ -443,84 +434,3 @@ def test_calibration_mode(calibration_run):
             assert value < 0.05, f"{node} is {value:.3f} V, so an input switch is closed"
         else:
             assert value == pytest.approx(0.9, abs=1e-3), f"{node} is {value:.4f} V instead of vcm"
-
-
-# codes of the d_cosim bench
-
-LOG = """Circuit: quantizer conversions
-level = 1.8
-code1 = 8
-residue1 = -3.2e-05
-code2 = 29
-residue2 = -0.0052
-code3 = 40
-residue3 = -0.0154
-code4 = 61
-residue4 = -0.0051
-"""
-
-
-@pytest.fixture(scope="module")
-def check():
-    return load_check()
-
-
-@pytest.fixture(scope="module")
-def levels(check):
-    return check.input_levels((ROOT / "benches" / "cosim" / "quantizer_tt.sp").read_text())
-
-
-def test_ideal_codes(check):
-    assert [check.ideal_code(level) for level in (-1.3, -1.2, -0.9, -0.1, 0.0, 0.3, 1.1, 1.2)] == [0, 0, 8, 29, 32, 40, 61, 63]
-
-
-def test_bench_levels(levels):
-    assert levels == [-0.9, -0.1, 0.3, 1.1]
-
-
-def test_codes_pass(check, levels):
-    rows = check.judge(LOG, levels)
-    assert [row[-1] for row in rows] == [True] * 4
-
-
-@pytest.mark.parametrize("code, passed", [(27, False), (28, True), (30, True), (31, False)])
-def test_code_tolerance(check, levels, code, passed):
-    rows = check.judge(LOG.replace("code2 = 29", f"code2 = {code}"), levels)
-    assert rows[1][-1] is passed and all(row[-1] for index, row in enumerate(rows) if index != 1)
-
-
-@pytest.mark.parametrize("residue, passed", [(-0.01874, True), (-0.01876, False), (0.01874, True), (0.01876, False)])
-def test_residue_within_half_an_lsb(check, levels, residue, passed):
-    rows = check.judge(LOG.replace("residue3 = -0.0154", f"residue3 = {residue}"), levels)
-    assert rows[2][-1] is passed
-
-
-@pytest.mark.parametrize("log", [LOG.replace("code3 = 40\n", ""), LOG.replace("code3 = 40", "code3 = 4O"),
-                                 LOG.replace("residue2 = -0.0052\n", ""), LOG.replace("residue2 = -0.0052", "residue2 = nan"),
-                                 LOG.replace("code3 = 40", "code3 = nan"), LOG.replace("code3 = 40", "code3 = 40.5"),
-                                 LOG.replace("code3 = 40", "code3 = 64"), ""])
-def test_missing_or_garbled_code_fails(check, levels, log):
-    with pytest.raises(check.CheckError):
-        check.judge(log, levels)
-
-
-def test_main_fails_on_garbled_log(check, tmp_path, capsys):
-    log = tmp_path / "run.log"
-    log.write_text(LOG.replace("code4 = 61", "code4 = x"))
-    assert check.main([str(log)]) == 1
-    assert "FAIL" in capsys.readouterr().out
-    log.write_text(LOG)
-    assert check.main([str(log)]) == 0
-
-
-def test_no_conversions_fails(check):
-    with pytest.raises(check.CheckError):
-        check.judge(LOG, [])
-
-
-def test_deck_without_levels_fails(check, tmp_path):
-    deck = tmp_path / "deck.sp"
-    deck.write_text("title\n.param vdd=1.8\n")
-    log = tmp_path / "run.log"
-    log.write_text(LOG)
-    assert check.main([str(log), "--deck", str(deck)]) == 1

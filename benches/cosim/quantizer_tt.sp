@@ -14,7 +14,8 @@ Ibias vdd ibias 10u
 Vclk clk 0 PULSE(0 1.8 12.5n 50p 50p 12.45n 25n)
 
 * differential input, stepped while each conversion tracks
-.param d1=-0.9 d2=-0.1 d3=0.3 d4=1.1
+* Each level lies half an LSB (18.75 mV) from the edges of its ideal code (8, 29, 40, 61).
+.param d1=-0.88125 d2=-0.09375 d3=0.31875 d4=1.10625
 Vinp vinp 0 PWL(0 {0.9+d1/2} 253n {0.9+d1/2} 253.1n {0.9+d2/2} 453n {0.9+d2/2} 453.1n {0.9+d3/2}
 + 653n {0.9+d3/2} 653.1n {0.9+d4/2})
 Vinn vinn 0 PWL(0 {0.9-d1/2} 253n {0.9-d1/2} 253.1n {0.9-d2/2} 453n {0.9-d2/2} 453.1n {0.9-d3/2}
@@ -37,8 +38,7 @@ asar [clk_d rst_d enable_d outp_d valid_d]
 + [track_d dac_p4_d dac_p3_d dac_p2_d dac_p1_d dac_p0_d dac_n4_d dac_n3_d dac_n2_d dac_n1_d dac_n0_d
 + dac_en4_d dac_en3_d dac_en2_d dac_en1_d dac_en0_d term_p_d term_n_d dec5_d dec4_d dec3_d dec2_d dec1_d dec0_d
 + code5_d code4_d code3_d code2_d code1_d code0_d code_valid_d] sar
-* The logic's outputs leave 100 ps after its events, more than the 50 ps maximum step,
-* so d_cosim never has to cut short a step that the logic has already run past.
+* The logic's outputs leave 100 ps after its events.
 .model sar d_cosim simulation="ivlng" sim_args=["sar_logic.vvp"] delay=100p
 atoana [track_d dac_p4_d dac_p3_d dac_p2_d dac_p1_d dac_p0_d dac_n4_d dac_n3_d dac_n2_d dac_n1_d dac_n0_d
 + dac_en4_d dac_en3_d dac_en2_d dac_en1_d dac_en0_d term_p_d term_n_d code5_d code4_d code3_d code2_d code1_d code0_d
@@ -55,10 +55,12 @@ Xdut vinp vinn vrefp vrefn vcm ibias clk track dac_p0 dac_p1 dac_p2 dac_p3 dac_p
 
 .control
 set num_threads=1
-tran 50p 900n 0 50p
+tran 200p 900n 0 200p
 
-* read each code while code_valid falls, a cycle after it was loaded, and the residue 1 ns before track rises
-* after the reset, ahead of the comparator's reset at the same clock edge
+* read each code while code_valid falls, a cycle after it was loaded, the top-plate difference 0.2 ns
+* before each of the six clock edges that follow the fall of track, where the comparator decides,
+* and the residue 1 ns before track rises after the reset, ahead of the comparator's reset at the
+* same clock edge
 let top_difference = v(topp) - v(topn)
 let conversion = 1
 while conversion <= 4
@@ -71,11 +73,21 @@ while conversion <= 4
     let bit = bit + 1
   end
   echo code{$&conversion} = $&value
+  meas tran track_fall when v(track)=0.9 fall=$&conversion td=60n
+  let decision = 1
+  while decision <= 6
+    meas tran edge when v(clk)=0.9 rise=$&decision td=$&track_fall
+    let before = edge - 0.2n
+    meas tran top find top_difference at=$&before
+    echo top{$&conversion}_{$&decision} = $&top
+    let decision = decision + 1
+  end
   meas tran track_rise when v(track)=0.9 rise=$&conversion td=60n
   let read_at = track_rise - 1n
   meas tran residue find top_difference at=$&read_at
   echo residue{$&conversion} = $&residue
   let conversion = conversion + 1
 end
+rusage all
 .endc
 .end

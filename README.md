@@ -30,7 +30,8 @@ From a fresh clone, two commands do the whole set-up. Each installs the Python p
 | `sugtrim op` | operating point of the extracted comparator at the 15 corners |
 | `sugtrim offset-summary` | pre-trim offset of each corner of the last sign-off, and the benches' run times |
 | `make op` | extracts the comparator and runs `sugtrim op` on it |
-| `make cosim` | runs the SAR logic in Icarus Verilog against the quantizer netlist through d_cosim at tt (about 2 minutes) |
+| `make cosim` | runs the SAR logic in Icarus Verilog against the quantizer netlist through d_cosim at tt, at a 200 ps maximum step (about 2.5 minutes) |
+| `make cosim-step` | runs the same bench at 200 ps and at 50 ps side by side and compares the top-plate difference before each decision (about 5 minutes) |
 
 `make signoff` runs `sugtrim design`, so a fresh clone fits and sizes before it draws. `doc/sizing.md` is the committed copy of the sizing report, and the sign-off fails when it differs from the one just built.
 
