@@ -144,9 +144,9 @@ These figures come from ``sugtrim op --netlist build/extracted/comparator.spice`
 Offset before trim
 ------------------
 
-The offset bench (``benches/offset.sp``) steps the differential input from -32 mV to +32 mV in 4 mV steps, one clock cycle a step, then steps 0.2 mV across the coarse step where the decision changed. It prints the midpoint between the last low and the first high decision as ``offset.pretrim_mv``, or the end of the coarse ramp when the decision never changes. ``sugtrim offset-summary`` collects the figure from every run of a sign-off.
+The offset bench (``benches/offset.sp``) finds the trip point by bisection of the differential input. The input starts at 0 mV and each decision moves it by half the remaining range towards the trip point: 12.8 mV after the first decision, then 6.4 mV, and so on down to 0.05 mV after the ninth. It moves down after ``outp`` and up after ``outn``. After nine decisions (nine clock cycles) the input sits at the midpoint of a 0.1 mV interval, which the bench prints as ``offset.pretrim_mv``. When the decision never changes, it prints the end of the range, +25.6 mV or -25.6 mV exactly, so any trip point beyond ±25.5 mV reads as the range end. The range covers the widest trim range (±14.4 mV at ff_85) with 11 mV to spare. Each decision is read 10 ns after its rising clock edge, and the input steps at the same moment, while the equalizer still holds the pre-amplifier outputs together. On the extracted comparator the SR latch outputs crossed mid-supply up to 5.0 ns after the edge. The decisions are held in XSPICE flip-flops, and the input is set from their bridged outputs only. A run whose decisions are not exactly one of ``outp`` and ``outn``, or whose input does not match its decisions, stops with an error and prints no figure. ``sugtrim offset-summary`` collects the figure from every run of a sign-off.
 
-The figures below come from the same CI run (``signoff run signoff/quantizer.toml`` on the extracted comparator with parasitics "rc", printed by ``sugtrim offset-summary``). The samples use signoff's fixed mismatch seeds.
+The figures below come from the CI run of commit d026d26, which still used the earlier ramp bench with 0.2 mV fine steps (``signoff run signoff/quantizer.toml`` on the extracted comparator with parasitics "rc", printed by ``sugtrim offset-summary``). The samples use signoff's fixed mismatch seeds.
 
 .. list-table::
    :header-rows: 1

@@ -55,8 +55,8 @@ First review
    * - DR-8
      - A 45 mV offset lies outside every ramp, so the measure fails and the run is void.
      - planted fault not caught
-     - Two-stage ramps that print their end value when they find no crossing, and a nominal residual row at every corner.
-     - Partly. ``benches/offset.sp`` prints its coarse ramp's end value (±32 mV) when it finds no crossing, which ``tests/test_benches.py`` checks on an ideal comparator with a stuck output and with offsets just past each end. The fault run comes with the trim in step 7. Pending: ``sugtrim:fault:input_finger_removed``.
+     - An offset bench that prints the end of its range when the decision never changes, and a nominal residual row at every corner.
+     - Partly. ``benches/offset.sp`` bisects the input over ±25.6 mV and prints +25.6 or -25.6 mV exactly when its decision never changes. ``tests/test_benches.py`` checks this on an ideal comparator with a stuck output of each sense and with offsets just inside and just past each end. The fault run comes with the trim in step 7. Pending: ``sugtrim:fault:input_finger_removed``.
    * - DR-9
      - The trim-bit fault planted as a net short makes the matrix singular or is overridden by the bench.
      - planted fault not caught
@@ -70,8 +70,8 @@ First review
    * - DR-11
      - CI estimated at 100 to 400 CPU-minutes.
      - CI over 60 minutes
-     - Per-bench CPU budgets, 50 ps maximum step checked against 10 ps, two-stage ramps, short FFT, models by .include.
-     - ``doc/timing.rst`` gives each bench's measured CPU time and the 50 ps against 10 ps comparison. CI prints each bench's run time against its budget (``sugtrim offset-summary``).
+     - Per-bench CPU budgets, 200 ps maximum step checked against 10 ps, a 9-cycle bisection for the offset, short FFT, models by .include.
+     - ``doc/timing.rst`` gives each bench's measured CPU time and the 200 ps against 10 ps comparison: the offset bench's six runs at tt gave the same figures at both steps. CI prints each bench's run time against its budget (``sugtrim offset-summary``).
    * - DR-12
      - The tail node sits at 0.11 V to 0.15 V, so a simple mirror gives 34 µA to 36 µA instead of 40 µA.
      - degrades margin

@@ -32,6 +32,8 @@ A clean clone of commit 31f073d, run by ``.ci/run`` with CI=true and an empty HO
 
 The offset bench is over its budget by a factor of 4.4. The budget assumed 54 ms for a 25 ns cycle, and a cycle of the extracted comparator costs about 1.4 s. CI prints the offset bench's runs against this budget on each run (``sugtrim offset-summary``). signoff records no CPU time for a single run, so the summary gives each run's wall time, from the write of its deck to the last write of its log, and the wall time of the whole spec check from ``report.json``. With one ngspice thread a run and no more runs than cores, the wall time is at least the CPU time.
 
+The offset bench now finds the trip point by bisection in 9 clock cycles at a 200 ps maximum step, where the ramp took 39 cycles at 50 ps. On the extracted comparator at tt (working tree on top of commit 492c050, ``signoff sim signoff/quantizer.toml offset --corner tt --samples 5 -j 3``), a run took 10.1 s to 11.8 s of CPU, against 109.5 s to 123.2 s for the ramp deck of the same six runs on the same machine. The machine was shared (load average about 11), so repeated runs of the same deck differ by up to about 20 %. Because of its XSPICE flip-flops, the deck runs at the trtol of 1 that ngspice sets for a circuit with A devices. ``set xtrtol=7`` would keep the default of 7 and cut about 13 % of the Newton iterations (4,877 against 5,629 on tt sample 1, with the same figure), but the bench does not use it.
+
 The d_cosim bench of the whole quantizer (``make cosim``, four conversions, 900 ns) took 891 s of ngspice on one thread with the first switching at a 50 ps maximum step, and 90 s to 144 s in three runs with the lean switching of 497 MOSFETs (working tree on top of commit ccad01f). It now runs at a 200 ps maximum step. CI does not run it.
 
 .. list-table:: Whole quantizer on the schematic at tt, 10 clock cycles at a 200 ps maximum step, one ngspice thread, ``rusage all``
@@ -173,48 +175,50 @@ Supply bench
 Time-step check
 ---------------
 
-The benches run at a 50 ps maximum step. To check this step, the run decks of the five
-Monte Carlo samples at tt of the ``.ci/run`` of commit 04c8d25 (extracted comparator, parasitics
-"rc") were run again at 10 ps, with ``ngspice -b`` in copies of their run folders.
+The offset bench runs at a 200 ps maximum step. To check this step, the run decks of the extracted comparator at tt without mismatch and of the five Monte Carlo samples at tt (``signoff sim signoff/quantizer.toml offset --corner tt --samples 5 -j 3`` on the working tree on top of commit 492c050) were run again at 10 ps, with ``ngspice -b`` in copies of their run folders. The CPU time is the user time from ``/usr/bin/time``.
 
 .. list-table:: offset.pretrim_mv in mV, and CPU seconds of each run
    :header-rows: 1
 
-   * - Sample
-     - 50 ps
+   * - Run
+     - 200 ps
      - 10 ps
-     - CPU at 50 ps
+     - CPU at 200 ps
      - CPU at 10 ps
-   * - 1
-     - 1.7
-     - 1.7
-     - 29.2
-     - 128.8
-   * - 2
-     - -1.7
-     - -1.7
-     - 26.8
-     - 131.4
-   * - 3
-     - 1.7
-     - 1.7
-     - 27.0
-     - 127.6
-   * - 4
-     - -0.5
-     - -0.5
-     - 28.0
-     - 132.3
-   * - 5
-     - 0.1
-     - 0.1
-     - 25.7
-     - 129.7
+   * - tt without mismatch
+     - -0.25
+     - -0.25
+     - 11.6
+     - 100.4
+   * - sample 1
+     - -2.35
+     - -2.35
+     - 11.4
+     - 118.4
+   * - sample 2
+     - 3.45
+     - 3.45
+     - 10.6
+     - 108.2
+   * - sample 3
+     - -2.35
+     - -2.35
+     - 10.1
+     - 113.8
+   * - sample 4
+     - -0.45
+     - -0.45
+     - 11.8
+     - 109.2
+   * - sample 5
+     - -3.05
+     - -3.05
+     - 10.4
+     - 92.5
 
-The two steps give the same offsets, and a run costs about 4.8 times more CPU at 10 ps.
+The two steps give the same offsets, and a run costs about 9 times more CPU at 10 ps. Every bisection interval (figure ± 0.05 mV) also lies inside the interval that the ramp of the previous bench gave for the same run (figure ± 0.1 mV: -0.3, -2.3, 3.5, -2.3, -0.5 and -3.1 mV).
 
-To repeat the check on sample 1, copy its run folder after the ``--samples 5`` run above
-and change the maximum step of both transients:
+To repeat the check on sample 1, copy its run folder after the ``--samples 5`` run above and change the maximum step:
 
 .. code-block:: sh
 
@@ -222,7 +226,7 @@ and change the maximum step of both transients:
    cp ../signoff/quantizer.sim.offset/spec/offset/tt_sample_1/run.sp .
    cp ../signoff/quantizer.sim.offset/spec/offset/tt_sample_1/cells.spice .
    printf 'set ngbehavior=hsa\nset ng_nomodcheck\n' > .spiceinit
-   sed 's/ 0 50p$/ 0 10p/' run.sp > run_10ps.sp
+   sed 's/ 0 200p$/ 0 10p/' run.sp > run_10ps.sp
    /usr/bin/time ngspice -b run.sp
    /usr/bin/time ngspice -b run_10ps.sp
 

@@ -13,44 +13,42 @@ BENCH_DIR = Path("benches")
 
 
 @dataclass(frozen=True)
-class Ramp:
-    """Offset staircase, in mV of vinp - vinn.
+class Bisection:
+    """Successive approximation of the comparator's trip point, in mV of vinp - vinn.
 
-    The coarse ramp runs from -span_mv to +span_mv in coarse_mv steps, one clock
-    cycle a step. The fine ramp runs in fine_mv steps from margin fine steps below
-    the last low coarse level up to the first high one, which is not simulated again.
-    The margin covers the pre-amplifier's settling lag on the coarse steps (about
-    5 % of a step at 5 ns after the decision).
+    The input starts at 0 and decision k moves it by range_mv / 2**(k + 1) towards the
+    trip point, down after outp and up after outn. After the last decision the input sits
+    at the midpoint of an interval of resolution_mv, which is the figure. Each decision is
+    read, and the input stepped, step_delay_ns after its rising clock edge.
     """
 
-    span_mv: float = 32.0
-    coarse_mv: float = 4.0
-    fine_mv: float = 0.2
-    margin: int = 2
-    step_delay_ns: float = 5.0
+    range_mv: float = 25.6
+    decisions: int = 9
+    step_delay_ns: float = 10.0
     edge_ps: float = 100.0
     clock_edge_ps: float = 50.0
-    max_step_ps: float = 50.0
-
-    def units(self, value_mv):
-        count = value_mv / self.fine_mv
-        if abs(count - round(count)) > 1e-6 or round(count) <= 0:
-            raise ValueError(f"{value_mv:g} mV is not a whole number of {self.fine_mv:g} mV fine steps")
-        return round(count)
+    logic_delay_ps: float = 10.0
+    max_step_ps: float = 200.0
 
     @property
-    def coarse_steps(self):
-        return self.units(2 * self.span_mv) // self.units(self.coarse_mv) + 1
+    def weights_mv(self):
+        return [self.range_mv / 2 ** (k + 1) for k in range(self.decisions)]
 
     @property
-    def fine_steps(self):
-        return self.units(self.coarse_mv) + self.margin
+    def resolution_mv(self):
+        return 2 * self.range_mv / 2 ** self.decisions
 
-    def check(self):
-        if self.units(2 * self.span_mv) % self.units(self.coarse_mv):
-            raise ValueError(f"the span of {2 * self.span_mv:g} mV is not a whole number of {self.coarse_mv:g} mV steps")
-        if self.margin < 0 or self.step_delay_ns <= 0 or self.edge_ps <= 0:
-            raise ValueError("margin, step delay and edges must be positive")
+    def check(self, period_s):
+        if self.decisions < 2:
+            raise ValueError("the bisection needs two decisions or more")
+        if self.range_mv <= 0:
+            raise ValueError("the range must be positive")
+        if min(self.edge_ps, self.clock_edge_ps, self.logic_delay_ps, self.max_step_ps) <= 0:
+            raise ValueError("edges, delays and the time step must be positive")
+        # bridge, gate and flip-flop delays, then the input edge
+        settled_s = self.step_delay_ns * 1e-9 + (3 * self.logic_delay_ps + self.edge_ps) * 1e-12
+        if self.step_delay_ns <= 0 or settled_s >= period_s / 2:
+            raise ValueError(f"the input must step while the clock is high, within {period_s / 2 * 1e9:g} ns of its rising edge")
 
 
 def _time(value_s):
@@ -58,19 +56,8 @@ def _time(value_s):
     return f"{picoseconds}p" if picoseconds < 1000 else f"{picoseconds / 1000:g}n"
 
 
-def _staircase(steps, period_s, ramp, sign):
-    """PWL points of one input: half the differential level of each step around vcm."""
-    scale = "0.5" if sign > 0 else "-0.5"
-    points = [f"0 {{{scale}*vstart}}"]
-    for step in range(1, steps):
-        start = step * period_s - period_s / 2 + ramp.step_delay_ns * 1e-9
-        points.append(f"+ {_time(start)} {{{scale}*(vstart+{step - 1}*vstep)}}"
-                      f" {_time(start + ramp.edge_ps * 1e-12)} {{{scale}*(vstart+{step}*vstep)}}")
-    return points
-
-
 OFFSET = """\
-comparator pre-trim offset, two-stage staircase, written by python3 -m sugtrim.benches
+comparator pre-trim offset by bisection, written by python3 -m sugtrim.benches
 * supplies, bias and clock
 Vdd vdd 0 {{vdd}}
 Vss vss 0 0
@@ -78,114 +65,136 @@ Vcm vcm 0 {vcm}
 Ibias vdd ibias {ibias}
 Vclk clk 0 PULSE(0 {{vdd}} {half} {clock_edge} {clock_edge} {high} {period})
 
-* staircase on vinp - vinn, stepped {step_delay} after each rising clock edge
-.param vstart={vstart} vstep={vstep}
-Vinp vinp vcm PWL({plus}
-+ )
-Vinn vinn vcm PWL({minus}
-+ )
-
 Xdut vinp vinn vcm ibias clk outp outn valid vdd vss comparator
+
+* The extracted latch takes up to 5 ns to decide near its trip point, so each decision
+* is read {step_delay} after its rising clock edge. The input steps at the same time,
+* while the equalizer still holds the pre-amplifier outputs together.
+Vread read 0 PULSE(0 {{vdd}} {read} {clock_edge} {clock_edge} {high} {period})
+
+* Hold the decisions in flip-flops. A behavioural source fed straight from outp and
+* outn stalled the Newton solver in an earlier trial, so the input is set from the
+* bridged flip-flop outputs only.
+Abridge [read outp outn] [read_d high_d low_d] logic_in
+.model logic_in adc_bridge(in_low={{0.3*vdd}} in_high={{0.7*vdd}} rise_delay={delay} fall_delay={delay})
+Azero zero_d low_level
+.model low_level d_pulldown
+
+* move a one-hot cycle token on each falling read edge
+{tokens}
+
+* take decision k at the read edge of cycle k
+{takes}
+.model flop_set d_dff(clk_delay={delay} set_delay={delay} reset_delay={delay} ic=1)
+.model flop d_dff(clk_delay={delay} set_delay={delay} reset_delay={delay} ic=0)
+.model gate d_and(rise_delay={delay} fall_delay={delay})
+
+* An unknown level comes back as 0.3, so an unread decision never sums to one.
+{backs}
+.model logic_out dac_bridge(out_low=0 out_high=1 out_undef=0.3 t_rise={edge} t_fall={edge})
+
+* set the input from the held decisions
+Bdiff vdiff 0 V = 1e-3 * (
+{terms})
+Einp vinp vcm vdiff 0 0.5
+Einn vinn vcm vdiff 0 -0.5
 
 .control
 set num_threads=1
+tran {tstep} {stop} 0 {max_step}
 
-* run the coarse ramp
-tran {period} {coarse_stop} 0 {max_step}
+* read the held decisions at the end of the run
+let last = length(time) - 1
+let up = vector({decisions}) * 0
+let down = vector({decisions}) * 0
+{reads}
+let weight = {range} / 2 ^ (vector({decisions}) + 1)
 
-* Sample once a period, at the end of each cycle, where the NOR latch still holds
-* that cycle's decision. Sample k + 1 belongs to step k.
-linearize v(outp) v(outn)
-let high = v(outp) gt v(outn)
-
-* find the first high decision
-let first = -1
-let step = {coarse_last}
-while step >= 0
-  if high[step + 1] > 0.5
-    let first = step
-  end
-  let step = step - 1
+* void the run when a decision was not exactly one of outp and outn
+if mean(abs(up + down - 1)) > 1e-3
+  echo error: a decision was read as neither or both of outp and outn
+  quit 1
 end
 
-* report the ramp end when there is no crossing
-if first < 0.5
-  let trip_mv = {span} * (1 - 2 * (first gt -0.5))
-  echo pretrim_mv = $&trip_mv
-  echo cycles = {coarse_steps}
-else
-
-  * run the fine ramp below the first high coarse level
-  let fine_start = -{span_units} + {coarse_units} * (first - 1) - {margin}
-  let fine_volts = fine_start * {fine_volts}
-  set fine_start = "$&fine_start"
-  alterparam vstart = $&fine_volts
-  alterparam vstep = {fine_volts}
-  reset
-  tran {period} {fine_stop} 0 {max_step}
-  linearize v(outp) v(outn)
-  let high = v(outp) gt v(outn)
-
-  * take the mid-point below the first high fine level
-  let first = {fine_steps}
-  let step = {fine_last}
-  while step >= 0
-    if high[step + 1] > 0.5
-      let first = step
-    end
-    let step = step - 1
-  end
-  let trip_mv = ($fine_start + first - 0.5) * {fine_mv}
-  echo pretrim_mv = $&trip_mv
-  echo cycles = {all_steps}
+* check the input against the decisions
+let figure = {decisions} * mean((up - down) * weight)
+let applied = 1000 * (v(vinp)[last] - v(vinn)[last])
+if abs(applied - figure) > 1e-3
+  echo error: the input ended at $&applied mV, the decisions give $&figure mV
+  quit 1
 end
+
+* give the range end when the decision never changed
+if mean(up) > 0.999
+  let figure = {range}
+end
+if mean(down) > 0.999
+  let figure = -{range}
+end
+echo pretrim_mv = $&figure
+echo cycles = {decisions}
 .endc
 .end
 """
 
 
-def offset_deck(design: specification.Spec, ramp: Ramp = Ramp()) -> str:
+def offset_deck(design: specification.Spec, bisection: Bisection = Bisection()) -> str:
     """Offset bench deck for the comparator cell."""
-    ramp.check()
     period = 1e-6 / design.clock_mhz
-    clock_edge = ramp.clock_edge_ps * 1e-12
-    span_units = ramp.units(ramp.span_mv)
+    bisection.check(period)
+    clock_edge = bisection.clock_edge_ps * 1e-12
+    count = bisection.decisions
+
+    # chain the cycle token
+    tokens = ["Atoken0 zero_d ~read_d NULL NULL cycle0 NULL flop_set"]
+    tokens += [f"Atoken{k} cycle{k - 1} ~read_d NULL NULL cycle{k} NULL flop" for k in range(1, count)]
+    # gate each read edge into its own pair of decision flip-flops
+    takes = []
+    for k in range(count):
+        takes.append(f"Agate{k} [read_d cycle{k}] take{k} gate")
+        takes.append(f"Aup{k} low_d take{k} NULL NULL up{k}_d NULL flop")
+        takes.append(f"Adown{k} high_d take{k} NULL NULL down{k}_d NULL flop")
+    # weigh each held decision into the input
+    terms = [f"+ {weight:g} * (v(up{k}) - v(down{k}))" for k, weight in enumerate(bisection.weights_mv)]
+    backs = [f"Aback{k} [up{k}_d down{k}_d] [up{k} down{k}] logic_out" for k in range(count)]
+    # read the held decisions back in the control block
+    reads = []
+    for k in range(count):
+        reads.append(f"let up[{k}] = up{k}[last]")
+        reads.append(f"let down[{k}] = down{k}[last]")
+
     return OFFSET.format(
         vcm=f"{design.vcm_v:g}",
         ibias=f"{design.ibias_ua:g}u",
         half=_time(period / 2),
+        read=_time(period / 2 + bisection.step_delay_ns * 1e-9),
         clock_edge=_time(clock_edge),
         high=_time(period / 2 - clock_edge),
         period=_time(period),
-        step_delay=f"{ramp.step_delay_ns:g} ns",
-        vstart=f"{-ramp.span_mv * 1e-3:g}",
-        vstep=f"{ramp.coarse_mv * 1e-3:g}",
-        plus="\n".join(_staircase(max(ramp.coarse_steps, ramp.fine_steps), period, ramp, +1)),
-        minus="\n".join(_staircase(max(ramp.coarse_steps, ramp.fine_steps), period, ramp, -1)),
-        coarse_stop=_time(ramp.coarse_steps * period),
-        fine_stop=_time(ramp.fine_steps * period),
-        max_step=_time(ramp.max_step_ps * 1e-12),
-        coarse_last=ramp.coarse_steps - 1,
-        coarse_steps=ramp.coarse_steps,
-        fine_steps=ramp.fine_steps,
-        fine_last=ramp.fine_steps - 1,
-        all_steps=ramp.coarse_steps + ramp.fine_steps,
-        span=f"{ramp.span_mv:g}",
-        span_units=span_units,
-        coarse_units=ramp.units(ramp.coarse_mv),
-        margin=ramp.margin,
-        fine_mv=f"{ramp.fine_mv:g}",
-        fine_volts=f"{ramp.fine_mv * 1e-3:g}",
+        step_delay=f"{bisection.step_delay_ns:g} ns",
+        delay=_time(bisection.logic_delay_ps * 1e-12),
+        edge=_time(bisection.edge_ps * 1e-12),
+        tokens="\n".join(tokens),
+        takes="\n".join(takes),
+        backs="\n".join(backs),
+        terms=" +\n".join(terms),
+        tstep=_time(period),
+        stop=_time(count * period),
+        max_step=_time(bisection.max_step_ps * 1e-12),
+        decisions=count,
+        reads="\n".join(reads),
+        range=f"{bisection.range_mv:g}",
     )
 
 
-def write_offset(spec_path, out_dir=BENCH_DIR, ramp: Ramp = Ramp()) -> Path:
+def write_offset(spec_path, out_dir=BENCH_DIR, bisection: Bisection = Bisection()) -> Path:
     design = specification.load(spec_path)
     out = Path(out_dir)
     out.mkdir(parents=True, exist_ok=True)
     path = out / "offset.sp"
-    path.write_text(offset_deck(design, ramp))
-    print(f"wrote {path} ({ramp.coarse_steps} coarse and {ramp.fine_steps} fine cycles)")
+    path.write_text(offset_deck(design, bisection))
+    print(f"wrote {path} ({bisection.decisions} decisions over ±{bisection.range_mv:g} mV,"
+          f" resolution {bisection.resolution_mv:g} mV)")
     return path
 
 
