@@ -1,7 +1,7 @@
 PYTHON ?= python3
 SPEC ?= specs/quantizer.yaml
 
-.PHONY: all install netlist layout test cosim cosim-step op signoff clean
+.PHONY: all install netlist layout test cosim cosim-step kickback op signoff clean
 
 all: install netlist layout
 
@@ -32,6 +32,9 @@ cosim: build/netlist/comparator.spice
 
 cosim-step: build/netlist/comparator.spice
 	$(PYTHON) benches/cosim/run.py --compare 50p
+
+kickback: build/netlist/comparator.spice
+	signoff sim signoff/quantizer.toml kickback --schematic
 
 op: all
 	signoff extract signoff/quantizer.toml comparator

@@ -167,6 +167,69 @@ The sixth decision moves no group. It sends one terminating unit to vrefn instea
 
 A run of ``make cosim-step`` on the working tree on top of commit 34a37e3 converted the four levels to 8, 29, 40 and 61, their ideal codes, at both steps. Before the sixth decision, the top-plate difference was ±16.6 mV, half an LSB times an attenuation of 0.885, and the residue after the terminating unit was within 6.3 µV of zero, as it should be for levels at the centre of their codes. Before the first decision the difference was -0.7407 V for -0.88125 V, an attenuation of 0.841. The attenuation is larger for small top-plate differences than for large ones, and both figures are above the 0.811 that the sizing predicts at tt 27 °C (``doc/sizing.md``). For the 656 fF of DAC capacitance a side (32 units of 20.5 fF), the two attenuations mean about 85 fF and 124 fF of top-plate parasitic, where the sizing counts 152.2 fF, so the sizing's attenuation errs on the safe side. The 200 ps and 50 ps runs agreed within 2.9 µV at every decision (``doc/timing.rst``).
 
+Kickback bench
+--------------
+
+The kickback bench (``benches/kickback.sp``, written by ``python3 -m sugtrim.kickback``) measures how far the
+differential top-plate voltage moves when the comparator fires on floating top plates. Plain sources drive the
+SAR controls and the clock, which fires only at the planned edges. Each of the two conversions tracks one LSB,
++1 LSB in the first and -1 LSB in the second, and fires twice with the DAC held. In the next cycle the clock
+stays low while groups 4 and 3 move 24 LSB against the sample, and the comparator fires twice more at -23 or
++23 LSB. A run is 16 clock cycles at a 200 ps maximum step.
+
+For each decision the bench reads the top plates 0.2 ns before the rising edge, 0.2 ns before the falling
+edge (latched) and 0.2 ns before the next rising edge (after reset). The post-processing
+(``python3 -m sugtrim.kickback --post``) divides each differential change by 37.5 mV times the attenuation
+that the run measures at the first decisions, so the kick is given in LSB of the input, on the scale that
+the decisions and the residue read use. It prints the worst magnitude as ``kickback.top_plate_lsb``, the
+worst of each kind as ``latched_lsb`` and ``reset_lsb``, the worst common-mode change in mV as
+``common_mv``, and the attenuation. A run fails when a decision is unresolved or against the sign of its
+level, or when the attenuation lies outside 0.5 to 1.0.
+
+.. list-table:: Schematic, ``signoff run`` of a copy of ``signoff/quantizer.toml`` with the bench and a stretch row, ``--only spec``, working tree on top of commit 492c050
+   :header-rows: 1
+
+   * - Corner
+     - top_plate_lsb
+     - reset_lsb
+     - Latched kick at 1 LSB
+     - common_mv
+     - Attenuation
+   * - tt
+     - 0.431
+     - 0.053
+     - 0.077
+     - 2.0
+     - 0.889
+   * - ss_hot
+     - 0.384
+     - 0.049
+     - 0.070
+     - 3.2
+     - 0.911
+   * - ss_cold
+     - 0.318
+     - 0.041
+     - 0.057
+     - 2.7
+     - 0.894
+   * - ff_cold
+     - 0.444
+     - 0.054
+     - 0.078
+     - 3.7
+     - 0.855
+
+The worst figure comes from the latched state at 23 LSB. There the equalizer removes a saturated
+pre-amplifier output and the tail moves by about 0.14 V. That state never meets a decision or the residue
+read, because the DAC moves and the comparator resets first, and after reset the kick falls to 0.05 LSB.
+At 1 LSB the latched kick is 0.06 to 0.08 LSB toward the threshold, and its sense follows the decision.
+``tests/test_kickback.py`` checks this kick at tt against a hand calculation from the gate-drain and
+gate-source capacitances of the input pair and the dummies (ngspice operating points along the path) and
+the top-plate capacitance. It gives -0.096 LSB against -0.084 LSB simulated. The dummies over-compensate at
+this level, because their channel adds up to 20 fF as their shorted drain falls, against 5 fF to 9 fF of
+gate-drain capacitance in the input device.
+
 Supply current and area
 -----------------------
 

@@ -167,6 +167,46 @@ The table counts the elements of each extracted netlist and gives the cost of a 
 
 The sparser netlist alone does not make the trimmed comparator cheap. With KLU at ngspice's default pivot tolerance (``pivrel`` of 0.001), the time step collapses and each time point takes about 40 Newton iterations, where ngspice's own sparse solver takes 3.3 on the same netlist. KLU refactors with the pivots of its last full factorization, and on this netlist those pivots lose accuracy as the time step changes. Adding ``pivrel=0.01`` to the options brings the iterations back to 3.3 and leaves the comparator at 0.18 s a cycle.
 
+Kickback bench
+--------------
+
+The kickback bench runs 16 clock cycles (400 ns) on the quantizer schematic at a 200 ps maximum step, once at
+each of the four sign-off corners. The CPU times are the user time of ``ngspice -b run.sp`` in copies of the
+run folders of ``signoff run`` (working tree on top of commit 492c050), measured with ``/usr/bin/time`` on a
+machine with a load average of 12 to 15 on 8 cores. ngspice's ``rusage`` analysis time follows wall time
+when the process does not get a whole core, so use the user time.
+
+.. list-table:: Kickback bench on the schematic, 16 clock cycles, one ngspice thread
+   :header-rows: 1
+
+   * - Corner
+     - User CPU
+     - Transient iterations
+     - Time points (accepted)
+   * - tt
+     - 37.6 s
+     - 9,163
+     - 2,587 (2,464)
+   * - ss_hot
+     - 37.0 s
+     - 9,072
+     - 2,572 (2,449)
+   * - ss_cold
+     - 38.7 s
+     - 9,359
+     - 2,589 (2,456)
+   * - ff_cold
+     - 44.8 s
+     - 10,197
+     - 2,652 (2,505)
+
+The four runs take 158 CPU-seconds, and the spec check of ``signoff run -j 2`` took 122 s of wall time.
+A clock cycle costs 2.3 s to 2.8 s, the model and netlist loading included (about 3 s a run).
+
+The step was checked at tt against 10 ps in a copy of the same run folder. The 10 ps run gave
+``top_plate_lsb`` 0.4305 against 0.4310 and ``reset_lsb`` 0.0530 against 0.0532. It took 442 s of user
+CPU, 109,121 iterations and 40,152 time points, against 38.8 s, 9,163 and 2,587 at 200 ps.
+
 Supply bench
 ------------
 

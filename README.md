@@ -31,6 +31,7 @@ From a fresh clone, two commands do the whole set-up. Each installs the Python p
 | `sugtrim offset-summary` | pre-trim offset of each corner of the last sign-off, and the benches' run times |
 | `make op` | extracts the comparator and runs `sugtrim op` on it |
 | `make cosim` | runs the SAR logic in Icarus Verilog against the quantizer netlist through d_cosim at tt, at a 200 ps maximum step (about 2.5 minutes) |
+| `make kickback` | runs the kickback bench on the quantizer schematic at the four sign-off corners (about 160 CPU-seconds) |
 | `make cosim-step` | runs the same bench at 200 ps and at 50 ps side by side and compares the top-plate difference before each decision (about 5 minutes) |
 
 `make signoff` runs `sugtrim design`, so a fresh clone fits and sizes before it draws. `doc/sizing.md` is the committed copy of the sizing report, and the sign-off fails when it differs from the one just built.
@@ -50,6 +51,7 @@ From a fresh clone, two commands do the whole set-up. Each installs the Python p
 | `sugtrim/netlist/` | netlist elements and one module a cell (comparator, trim, switches, DAC, quantizer) |
 | `sugtrim/layout/` | device primitives, placement, routing and the comparator layouts |
 | `sugtrim/benches.py`, `sugtrim/op.py`, `sugtrim/summary.py` | bench decks, the extracted comparator's operating point, the offset summary |
+| `sugtrim/kickback.py` | the kickback bench deck and the figures of its runs |
 
 ## Documents
 
