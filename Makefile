@@ -1,7 +1,7 @@
 PYTHON ?= python3
 SPEC ?= specs/quantizer.yaml
 
-.PHONY: all install netlist layout test cosim cosim-step kickback op signoff clean
+.PHONY: all install netlist layout test cosim cosim-step kickback predictions op signoff clean
 
 all: install netlist layout
 
@@ -35,6 +35,9 @@ cosim-step: build/netlist/comparator.spice
 
 kickback: build/netlist/comparator.spice
 	signoff sim signoff/quantizer.toml kickback --schematic
+
+predictions: all
+	$(PYTHON) -m sugtrim predictions
 
 op: all
 	signoff extract signoff/quantizer.toml comparator

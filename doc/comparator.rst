@@ -187,6 +187,54 @@ The figures below come from the CI run of commit d026d26, which still used the e
      - -2.90
      - 3.30
 
-The sizing predicts 1.40 mV at tt_27 (``doc/sizing.md``), 20 % below the 1.75 mV measured on 30 samples. Thirty samples give a sigma to about ±13 %, so the two are not yet shown to agree within the 25 % that the prediction row asks for. The samples at the other corners are the first five draws of the tt samples, which happen to read wide (-3.1 mV to +3.7 mV at tt too), so their sigmas say little on their own. The -0.1 mV to -0.3 mV without mismatch is what is left of the routing offset described in ``doc/design_review.rst`` (S-2), within the 0.2 mV resolution of the fine ramp. The layout with the 4 µm equalizer, at commit 31f073d, gave a sigma of 1.66 mV at tt and +0.1 mV to +0.3 mV without mismatch. Widening the equalizer changed the order in which the kit draws each device's mismatch, so no sample can be compared one for one between the two runs.
+The sizing predicts 1.40 mV at tt_27 (``doc/sizing.md``). The next section compares it with 200 samples. The samples at the other corners are the first five draws of the tt samples, which happen to read wide (-3.1 mV to +3.7 mV at tt too), so their sigmas say little on their own. The -0.1 mV to -0.3 mV without mismatch is what is left of the routing offset described in ``doc/design_review.rst`` (S-2), within the 0.2 mV resolution of the fine ramp. The layout with the 4 µm equalizer, at commit 31f073d, gave a sigma of 1.66 mV at tt and +0.1 mV to +0.3 mV without mismatch. Widening the equalizer changed the order in which the kit draws each device's mismatch, so no sample can be compared one for one between the two runs.
+
+Offset sigma against the sizing
+--------------------------------
+
+The pre-trim offset sigma was measured on 200 schematic samples at tt, outside CI, with ``signoff sim signoff/quantizer.toml offset --schematic --corner tt --samples 200 -j 1 --out build/predictions/offset200`` on commit 34a37e3, which still used the ramp bench with 0.2 mV fine steps. ``doc/offset_sigma.csv`` holds the figures. The sigma is 1.542 mV, and the chi-square distribution puts its 95 % confidence interval at 1.404 mV to 1.710 mV. The mean is -0.106 mV. The sizing predicts 1.400 mV at tt_27, so the measured sigma is 1.10 times the prediction, within the 25 % that the prediction row asks for. Blocks of 30 consecutive samples of the same run read 1.24 mV to 1.70 mV, which is the spread to expect of the 30 samples of a sign-off. The same 30 seeds that the sign-off draws at tt read 1.57 mV on the schematic of this run and 1.75 mV on the extracted comparator of commit d026d26. ``python3 -m sugtrim predictions`` prints the comparison after each sign-off. It judges the committed 200-sample figure and the kT/C noise against the 25 % band, and prints the sigma of the sign-off's own 30 extracted samples beside them as a score, because 30 samples know a sigma only to about ±13 %.
+
+To find each device's share, the same bench was run without mismatch, with a DC step in series with one device's gate in each direction. Each share is the slope times the kit's threshold sigma of the pair.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Pair
+     - Threshold sigma (mV)
+     - Slope
+     - Share (mV)
+     - Sizing term (mV)
+   * - pre-amplifier input, 20/1
+     - 1.097
+     - 1.000
+     - 1.097
+     - 1.085
+   * - diode loads, 13/2
+     - 1.624
+     - 0.280
+     - 0.455
+     - 0.456
+   * - cross-coupled loads, 9/2
+     - 1.952
+     - 0.200
+     - 0.390
+     - 0.392
+   * - latch input, 4/0.5
+     - 5.856
+     - 0.100
+     - 0.586
+     - 0.650
+   * - latch cross-coupled NMOS, 1/0.15
+     - 28.87
+     - 0.0125
+     - 0.361
+     - not counted
+   * - latch cross-coupled PMOS, 2/0.15
+     - 15.12
+     - 0.0075
+     - 0.113
+     - not counted
+
+The shares add in quadrature to 1.43 mV, inside the confidence interval of the 200 samples. The sizing leaves out the latch's cross-coupled pairs, which add 0.38 mV in quadrature, and it refers the latch input pair through the developed gain of 8.5 where the bench shows a slope of 0.10. The two nearly cancel. Every other device, including the tail, the resets and the equalizer, moved the offset by less than the bench's 0.2 mV resolution at a 40 mV step.
 
 The cell is 1510 µm² in this run (1419 µm² with the 4 µm equalizer), and the trimmed comparator 9094 µm².

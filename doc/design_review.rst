@@ -66,7 +66,7 @@ First review
      - The kit scales nfet mismatch by a geometry factor (1.06 at 8/1, 2.36 at 1/0.15), so one A_VT over all sizes predicts the input pair about 2x high.
      - breaks prediction row
      - Fit per geometry and predict each device at its own size.
-     - Built. ``sugtrim fit`` measures every comparator geometry and fits the kit's form in 1/W and 1/L, and the sizing takes each device's A_VT at its own geometry. The committed fit gives 10.64 mV um at nfet 1/0.15 and 4.85 mV um at 8/1 (ratio 2.19), and the best single coefficient for those two points misses each by 37 % (``tests/test_fit.py::test_geometry_factor_between_short_and_long``).
+     - Built. ``sugtrim fit`` measures every comparator geometry and fits the kit's form in 1/W and 1/L, and the sizing takes each device's A_VT at its own geometry. The committed fit gives 10.64 mV um at nfet 1/0.15 and 4.85 mV um at 8/1 (ratio 2.19), and the best single coefficient for those two points misses each by 37 % (``tests/test_fit.py::test_geometry_factor_between_short_and_long``). ``sugtrim predictions`` prints the offset sigma against the sizing: 1.542 mV on 200 schematic samples at tt against 1.400 mV predicted (ratio 1.10, 95 % interval 1.404 mV to 1.710 mV, ``doc/offset_sigma.csv``).
    * - DR-11
      - CI estimated at 100 to 400 CPU-minutes.
      - CI over 60 minutes

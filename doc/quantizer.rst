@@ -230,6 +230,11 @@ the top-plate capacitance. It gives -0.096 LSB against -0.084 LSB simulated. The
 this level, because their channel adds up to 20 fF as their shorted drain falls, against 5 fF to 9 fF of
 gate-drain capacitance in the input device.
 
+kT/C noise
+----------
+
+The kT/C noise is measured by ``python3 -m sugtrim predictions``. It runs the tracking network of ``build/netlist/quantizer.spice`` at tt 27 °C with track high, the comparator in reset and the boosted gates held at vcm + 0.9 vdd by sources, because the bootstrap capacitor has no DC path. What the quantizer keeps is the charge that the top-plate switches bring onto the plates, so the deck integrates the sensed switch currents and takes its noise from 1 Hz to 1 THz. Referred to the input by the array capacitance, the noise is 0.1119 mV against 0.112 mV predicted by 2kT/(32 Cu) (working tree on top of 6314eda). With the top-plate capacitance that the deck measures (714.5 fF differentially, against 655.4 fF of array), sqrt(2kT C_top)/C_array gives 0.1174 mV. The measured value is 0.953 of that, because the kit's top-plate switch gives 0.908 of kT/C on a capacitor, and the biased comparator adds about 5 %. With resistor switches and the comparator unbiased, the deck gives the hand value within 0.3 %. You will read 0.197 mV from the top plates' voltage while tracking, but that is not the sampled noise: at high frequency the bottom plates float with the top plates.
+
 Supply current and area
 -----------------------
 

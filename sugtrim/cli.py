@@ -142,6 +142,22 @@ def offset_summary(args):
     return summary.main([args.bench_dir, "--times"])
 
 
+@command("predictions", "predicted offset sigma and kT/C noise beside the measured ones, with their ratio",
+         argument("--offset-runs", default="build/signoff/quantizer/spec/offset",
+                  help="offset bench folder that a signoff run or sim left"),
+         argument("--samples-min", type=int, default=30, help="fewest offset samples at tt"),
+         argument("--offset-table", default="doc/offset_sigma.csv", help="committed offset sigma of 200 samples or more"),
+         argument("--sizing", default="build/quantizer/sizing.md", help="sizing report"),
+         argument("--netlist", default="build/netlist/quantizer.spice", help="quantizer netlist"),
+         argument("--spec", default="specs/quantizer.yaml", help="specification YAML"),
+         argument("--out", default="build/predictions/ktc", help="run folder of the kT/C deck"))
+def predictions(args):
+    from sugtrim import predictions
+    return predictions.main(["--offset-runs", args.offset_runs, "--samples-min", str(args.samples_min),
+                             "--offset-table", args.offset_table,
+                             "--sizing", args.sizing, "--netlist", args.netlist, "--spec", args.spec, "--out", args.out])
+
+
 def parser():
     top = argparse.ArgumentParser(prog="sugtrim", description="Sizes, draws and verifies SAR quantizers on SKY130.")
     top.add_argument("--version", action="version", version=f"sugtrim {__version__}")

@@ -28,6 +28,7 @@ From a fresh clone, two commands do the whole set-up. Each installs the Python p
 | `sugtrim netlist specs/quantizer.yaml` | writes the same netlists from the existing sizes, sizing first from `build/fit/mismatch.json` when they are missing or stale |
 | `sugtrim layout comparator` | draws `build/gds/comparator.gds` from the sizes (`sugtrim layout comparator_trim` draws the trimmed comparator) |
 | `sugtrim op` | operating point of the extracted comparator at the 15 corners |
+| `sugtrim predictions` | after a sign-off, the predicted offset sigma and kT/C noise beside the measured ones, with their ratio (`make predictions`) |
 | `sugtrim offset-summary` | pre-trim offset of each corner of the last sign-off, and the benches' run times |
 | `make op` | extracts the comparator and runs `sugtrim op` on it |
 | `make cosim` | runs the SAR logic in Icarus Verilog against the quantizer netlist through d_cosim at tt, at a 200 ps maximum step (about 2.5 minutes) |
