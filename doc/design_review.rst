@@ -251,3 +251,32 @@ The plan's changes after the first landing were reviewed once before they were b
      - The residue's scale is stated in ``doc/quantizer.rst``, and the sizing counts 14 fF a side of port wiring (``top_plate_wiring_ff`` 24 fF), which grows the unit capacitor until the attenuation holds 0.800 at sf -40 °C.
      - ``doc/sizing.md``. The ef_loop bench that divides by the extracted attenuation is not built yet. Pending: ``sugtrim:bench:ef_loop``.
 
+Findings of the comparator benches
+----------------------------------
+
+The offset, noise and kickback benches of issue 11 found the cases below. Each row says what covers it.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 12 26 26
+
+   * - ID
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - CB-1
+     - The comparator's valid is NOR(lp, ln). Near the trip point lp and ln rise together before regeneration parts them, so the NOR fires at a fixed time while outp comes later by τ ln(1/input). Through valid_delay, valid rises less than 0.25 ns after outp for inputs within 0.60 mV of the trip point at ff -40 °C (0.11 mV at tt 27 °C, 0.10 mV at ss -40 °C) on the schematic, and within 8.5 mV at ff -40 °C on the extracted comparator. A decision that changes the SR latch can then be captured as the previous one, for inputs up to 0.13 mV (schematic) or 0.42 mV (extracted, ff -40 °C), where the margin is below the flip-flop's 0.14 ns setup.
+     - low
+     - None built. A wrong decision moves a code transition by at most 0.013 LSB (0.42 mV at the comparator over 37.5 mV × 0.85), and the top plates still hold the true residue, which exceeds ±0.5 LSB times the attenuation by at most 0.42 mV. The fix, when wanted, is a valid that needs one latch output high and the other low (no delay at large inputs, and near the trip point the regeneration the decision needs anyway); a longer valid_delay only moves the failing input down, at about 0.5 ns more at ss -40 °C to reach 0.01 mV.
+     - ``tests/test_valid.py::test_valid_rises_after_a_decision_near_the_trip_point``, xfail (strict): 0.6 mV above the trip point at ff_m40 the margin is 0.224 ns. The 10 mV cases at every corner pass (least 0.310 ns at fs_m40).
+   * - CB-2
+     - The kickback dummies over-compensate. As a dummy's shorted drain falls, its channel adds up to about 20 fF to its 5 fF of overlap, against 5 fF to 9 fF of gate-drain capacitance in the input device, so with the latch fired at 1 LSB the top-plate difference moves 0.06 to 0.08 LSB towards the threshold. The loop filter reads the residue in that latched state.
+     - low
+     - None built. Shorter dummies would lower the over-compensation, but no run has tried them.
+     - ``signoff run`` prints ``kickback.top_plate_lsb`` through a stretch row without a limit (0.32 to 0.44 LSB worst, at 23 LSB while latched; 0.04 to 0.05 LSB after reset). ``tests/test_kickback.py`` compares the latched kick at 1 LSB with a hand calculation from the input pair's and the dummies' capacitances (-0.096 LSB by hand against -0.084 LSB simulated at tt).
+   * - CB-3
+     - Near the trip point the SR latch outputs of the extracted comparator crossed mid-supply up to 5.24 ns after the clock edge, so an offset bench that reads the decision 5 ns after the edge voided tt sample 2.
+     - void runs
+     - The bisection reads each decision, and steps the input, 10 ns after the rising clock edge, while the equalizer still holds the pre-amplifier's outputs together.
+     - ``tests/test_benches.py`` on the ideal comparator; the sign-off's 49 offset runs.

@@ -19,6 +19,18 @@ SETUP_NS = 0.25
 LOAD_FF = 5
 INPUT_MV = 10.0
 
+# Near the trip point lp and ln rise together before regeneration parts them, so the comparator's valid
+# fires at a fixed time while outp comes later and later. The case below follows the 10 mV outn
+# decision with an outp decision NEAR_INPUT_MV above the trip point. NEAR_TRIP_MV is that trip point
+# for the fixture's comparator_trim at NEAR_CORNER (code 10000, after the -10 mV decision), found by
+# bisection to 2 uV. If the trip point moves by more than NEAR_INPUT_MV, the decision flips and the
+# run fails for want of an outp rise instead of failing the rule.
+NEAR_CORNER = "ff_m40"
+NEAR_TRIP_MV = -0.381
+NEAR_INPUT_MV = 0.6
+NEAR_REASON = ("valid rises less than 0.25 ns after outp for decisions within about 0.9 mV of the trip point "
+               "at ff_m40 (0.25 mV at tt_27 and ss_m40), because the comparator's valid does not wait for regeneration")
+
 DECK = """valid after outp and outn at {corner}
 {header}
 .include {cells}
@@ -100,6 +112,29 @@ def test_valid_rises_after_the_decision_at_every_corner(margins):
     corner = min(least, key=lambda name: least[name][0])
     print(f"least setup margin {least[corner][0]:.3f} ns at {corner} ({least[corner][1]}), rule {SETUP_NS} ns")
     assert least[corner][0] >= SETUP_NS
+
+
+def run_near_trip(corner, cells, folder):
+    low, high = -INPUT_MV, NEAR_TRIP_MV + NEAR_INPUT_MV
+    deck = DECK.format(corner=corner.name, header=spice.corner_header(QUANTIZER, corner.process, corner.temp).rstrip(),
+                       cells=cells, vdd=corner.vdd, half=corner.vdd / 2, load=LOAD_FF,
+                       low_p=0.9 + low / 2e3, low_n=0.9 - low / 2e3, high_p=0.9 + high / 2e3, high_n=0.9 - high / 2e3)
+    return spice.run(deck, folder / corner.name, expect=FIGURES)
+
+
+@pytest.mark.xfail(strict=True, raises=AssertionError, reason=NEAR_REASON)
+def test_valid_rises_after_a_decision_near_the_trip_point(fixture_sizes, tmp_path):
+    sizes = json.loads(fixture_sizes.read_text())
+    cells = tmp_path / "cells.spice"
+    cells.write_text(trimmed_comparator(sizes["comparator"], sizes["trim"]).spice() + valid_delay(sizes).spice())
+    corner = next(corner for corner in QUANTIZER.corners if corner.name == NEAR_CORNER)
+
+    # run one outn decision and one outp decision NEAR_INPUT_MV above the trip point
+    print(f"valid against outp at {NEAR_CORNER}, {NEAR_INPUT_MV:g} mV above the trip point of {NEAR_TRIP_MV:+.3f} mV")
+    figures = run_near_trip(corner, cells, tmp_path)
+    print(f"valid after outp {figures['margin_p_ns']:.3f} ns, comparator's own valid {figures['core_p_ns']:+.3f} ns, "
+          f"rule {SETUP_NS} ns")
+    assert figures["margin_p_ns"] >= SETUP_NS
 
 
 def test_least_margin_either_order():
