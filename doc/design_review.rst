@@ -116,7 +116,7 @@ The second review read the plan and the specification only, and simulated nothin
      - The noise bench sizes its transient noise source from .noise on the pre-amplifier only, so the S-curve leaves out the latch noise (0.45 mV read where 0.54 mV is true).
      - misses failures
      - Noise sources for the latch devices in the transient S-curve, sized at each corner. A test raises only the latch noise and checks the rise of noise.input_rms_mv.
-     - Not built yet (noise bench, step 4). ``sugtrim/equations.py::comparator_noise`` already adds the latch term. Pending: ``quantizer:spec:noise*``.
+     - Built. ``benches/noise.sp`` sizes a differential noise current on the latch's regeneration nodes from ``.noise`` at its metastable point, at each corner, beside the pre-amplifier's input source (``doc/noise.rst``). ``tests/test_noise.py::test_latch_noise_rise`` raises only the latch noise on a model comparator and checks the rise against ``comparator_noise``. On the extracted comparator the four locked corners read 0.103 mV to 0.134 mV against the 0.5 mV row (``signoff sim`` of the bench on the working tree on top of commit 4ccf92f).
 
 Findings of the sizing
 ----------------------
@@ -235,6 +235,11 @@ The plan's changes after the first landing were reviewed once before they were b
      - CI over 60 minutes
      - One bootstrap a side, one decoder a group for both sides: 497 MOSFETs.
      - ``tests/test_switching.py`` holds the count at 500 or fewer. ``doc/timing.rst``: 1.13 s a clock cycle at tt on the schematic against 4.14 s in the same deck before. ``make cosim-step`` (not in CI): the d_cosim bench at a 200 ps maximum step agrees with 50 ps within 2.9 µV at all 24 decisions, for 5.0 s against 9.0 s a clock cycle. The extracted quantizer is not drawn yet.
+   * - CR-2
+     - Transient noise puts a breakpoint at every noise step, so a fine step multiplies the cost of a cycle, and a 200 ps source under-reads the noise behind a 50 ps node.
+     - CI over 60 minutes, noise under-read
+     - The latch's noise source runs only in a window around each decision, with its step set from the latch's integration time (1.96 ns to 2.39 ns on the extracted comparator) and checked against half that step at tt. The noise sequences are written into the deck by the generator with a fixed seed, and their corners keep clear of the clock's.
+     - ``tests/test_noise.py`` (step against a quarter of the integration time, corner clearance, a model run). The half-step check at tt and the measured cost are in ``doc/timing.rst``.
    * - CR-3
      - A terminating unit switched as one more group of the complementary decoder moves the residue by a whole LSB.
      - blocks reuse
