@@ -53,6 +53,8 @@ From a fresh clone, two commands do the whole set-up. Each installs the Python p
 | `sugtrim/layout/` | device primitives, placement, routing and the comparator layouts |
 | `sugtrim/benches.py`, `sugtrim/op.py`, `sugtrim/summary.py` | bench decks, the extracted comparator's operating point, the offset summary |
 | `sugtrim/kickback.py` | the kickback bench deck and the figures of its runs |
+| `sugtrim/noise.py` | the noise bench deck, its noise sequences and the S-curve fit |
+| `sugtrim/predictions.py` | predicted figures against measured ones |
 
 ## Documents
 
@@ -60,4 +62,5 @@ From a fresh clone, two commands do the whole set-up. Each installs the Python p
 - `doc/comparator.rst` describes the comparator and gives its operating point and pre-trim offset.
 - `doc/sizing.md` is the sizing report.
 - `doc/quantizer.rst` gives the rules for the quantizer parts still to be built.
+- `doc/noise.rst` describes the noise bench.
 - `doc/timing.rst` gives the CPU time of each bench.
