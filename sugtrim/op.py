@@ -81,16 +81,6 @@ def _net(name):
     return name.lower().split("__")[0]
 
 
-def _logical_lines(text):
-    lines = []
-    for line in text.splitlines():
-        if line.startswith("+") and lines:
-            lines[-1] += " " + line[1:].strip()
-        else:
-            lines.append(line)
-    return lines
-
-
 def tap_latch_tail(text: str, cell: str = "comparator", gate: str = "clkb", tail: str = "ls"):
     """Copy of a netlist with a 0 V source between each latch tail PMOS and its supply net.
 
@@ -105,7 +95,7 @@ def tap_latch_tail(text: str, cell: str = "comparator", gate: str = "clkb", tail
     out = []
     sources = []
     inside = False
-    for line in _logical_lines(text):
+    for line in spice.logical_lines(text):
         words = line.split()
         key = words[0].lower() if words else ""
         if key == ".subckt" and len(words) > 1:

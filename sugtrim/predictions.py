@@ -241,21 +241,11 @@ def sigma_interval(sigma, count, confidence=0.95):
 
 # kT/C of the tracking network
 
-def _logical_lines(text):
-    lines = []
-    for line in text.splitlines():
-        if line.startswith("+") and lines:
-            lines[-1] += " " + line[1:].strip()
-        else:
-            lines.append(line)
-    return lines
-
-
 def split_cell(text, cell=CELL):
     """(other lines, ports, body lines) of a netlist whose cell `cell` is to be laid out flat."""
     others, body, ports = [], None, None
     inside = False
-    for line in _logical_lines(text):
+    for line in spice.logical_lines(text):
         words = line.split()
         key = words[0].lower() if words else ""
         if key == ".subckt" and len(words) > 1 and words[1].lower() == cell:

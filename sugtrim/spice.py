@@ -84,6 +84,17 @@ def parse_figures(text: str) -> Figures:
     return figures
 
 
+def logical_lines(text: str) -> list[str]:
+    """Lines of a SPICE netlist with their + continuations joined."""
+    lines = []
+    for line in text.splitlines():
+        if line.startswith("+") and lines:
+            lines[-1] += " " + line[1:].strip()
+        else:
+            lines.append(line)
+    return lines
+
+
 def log_errors(text: str) -> list[str]:
     """Lines of an ngspice log that report an error, figure lines and the title aside."""
     found = []

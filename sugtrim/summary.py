@@ -91,8 +91,9 @@ def main(argv=None):
     return 0
 
 
-# CPU budgets of the benches, in seconds for all their runs in one sign-off
-BUDGETS = {"offset": 600.0}
+# CPU budgets of the benches, in seconds for all their runs in one sign-off. The three come to
+# 2,100 s of the plan's 150 CPU-minutes, which leaves the rest to calibration, carry and FFT.
+BUDGETS = {"offset": 600.0, "noise": 1200.0, "kickback": 300.0}
 
 
 def run_seconds(bench_dir):

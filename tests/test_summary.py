@@ -79,6 +79,15 @@ def test_budget_just_within_and_just_over(tmp_path):
     assert summary.budget_report(tmp_path, {"offset": 599.0}).splitlines()[1].endswith("over")
 
 
+def test_each_bench_against_its_own_budget(tmp_path):
+    timed_run(tmp_path / "offset", "tt", 100.0)
+    timed_run(tmp_path / "noise", "tt", 301.0)
+    lines = summary.budget_report(tmp_path, {"offset": 600.0, "noise": 300.0}).splitlines()
+    assert lines[1].split()[0] == "offset" and lines[1].endswith("within")
+    assert lines[2].split()[0] == "noise" and lines[2].endswith("over")
+    assert set(summary.BUDGETS) == {"offset", "noise", "kickback"}
+
+
 def test_longest_run_either_order(tmp_path):
     for order in ((10.0, 50.0), (50.0, 10.0)):
         root = tmp_path / str(order[0])
