@@ -167,6 +167,42 @@ The table counts the elements of each extracted netlist and gives the cost of a 
 
 The sparser netlist alone does not make the trimmed comparator cheap. With KLU at ngspice's default pivot tolerance (``pivrel`` of 0.001), the time step collapses and each time point takes about 40 Newton iterations, where ngspice's own sparse solver takes 3.3 on the same netlist. KLU refactors with the pivots of its last full factorization, and on this netlist those pivots lose accuracy as the time step changes. Adding ``pivrel=0.01`` to the options brings the iterations back to 3.3 and leaves the comparator at 0.18 s a cycle.
 
+Noise bench
+-----------
+
+The noise bench runs 97 clock cycles at a 200 ps maximum step: 8 search runs of 2 cycles without noise, and an S-curve of 81 cycles with noise. Each noise value is a breakpoint, so the bench keeps its noise corners on a grid clear of the clock: with its pre-amplifier corners in the middle of each falling clock edge a tt run took more than 11 minutes before it was stopped, against 4 minutes after the grid moved. The table gives the analysis time of each part at tt on the extracted comparator, from a copy of the sign-off run folder run by ``ngspice -b`` with ``rusage`` after each transient (``build/noise/check/tt_200p``, working tree on top of commit 4ccf92f).
+
+.. list-table:: Noise bench at tt on the extracted comparator, one ngspice thread
+   :header-rows: 1
+
+   * - Part
+     - Simulated
+     - Accepted time points
+     - Analysis CPU
+   * - search, 8 runs without noise
+     - 8 × 50 ns
+     - 301 a run
+     - 10.9 s
+   * - static latch case
+     - 200 ns
+     - 4,711
+     - 10.5 s
+   * - static pre-amplifier case
+     - 2 µs
+     - 18,291
+     - 74.1 s
+   * - S-curve
+     - 81 cycles
+     - 30,285
+     - 149.4 s, 1.84 s a cycle
+   * - whole run, model loading and both ``.noise`` included
+     - 
+     - 
+     - 248.5 s
+
+
+A search run costs about 0.6 s a cycle, so the noise sequences make a cycle about three times dearer. ``signoff sim build/noise/cfg/quantizer.toml noise -j 2`` ran the four locked corners in 1,014 CPU-seconds, 228 s to 304 s a run (9 min 9 s of wall time on 2 cores). The static pre-amplifier case is 30 % of a run; it needs 2 µs because the pre-amplifier's 9 ns pole leaves about 110 independent samples in the window, which gives the rms to about 5 %.
+
 Kickback bench
 --------------
 
