@@ -148,7 +148,7 @@ Offset before trim
 
 The offset bench (``benches/offset.sp``) finds the trip point by bisection of the differential input. The input starts at 0 mV and each decision moves it by half the remaining range towards the trip point: 12.8 mV after the first decision, then 6.4 mV, and so on down to 0.05 mV after the ninth. It moves down after ``outp`` and up after ``outn``. After nine decisions (nine clock cycles) the input sits at the midpoint of a 0.1 mV interval, which the bench prints as ``offset.pretrim_mv``. When the decision never changes, it prints the end of the range, +25.6 mV or -25.6 mV exactly, so any trip point beyond ±25.5 mV reads as the range end. The range covers the widest trim range (±14.4 mV at ff_85) with 11 mV to spare. Each decision is read 10 ns after its rising clock edge, and the input steps at the same moment, while the equalizer still holds the pre-amplifier outputs together. On the extracted comparator the SR latch outputs crossed mid-supply up to 5.0 ns after the edge. The decisions are held in XSPICE flip-flops, and the input is set from their bridged outputs only. A run whose decisions are not exactly one of ``outp`` and ``outn``, or whose input does not match its decisions, stops with an error and prints no figure. ``sugtrim offset-summary`` collects the figure from every run of a sign-off.
 
-The figures below come from the CI run of commit d026d26, which still used the earlier ramp bench with 0.2 mV fine steps (``signoff run signoff/quantizer.toml`` on the extracted comparator with parasitics "rc", printed by ``sugtrim offset-summary``). The samples use signoff's fixed mismatch seeds.
+The figures below come from the two-core CI run of commit 0f33eb4, with the bisection bench (``signoff run signoff/quantizer.toml`` on the extracted comparator with parasitics "rc", printed by ``sugtrim offset-summary``). The samples use signoff's fixed mismatch seeds.
 
 .. list-table::
    :header-rows: 1
@@ -162,34 +162,34 @@ The figures below come from the CI run of commit d026d26, which still used the e
      - Greatest (mV)
    * - tt
      - 30
-     - -0.30
-     - -0.08
-     - 1.75
-     - -3.10
-     - 3.70
+     - -0.25
+     - -0.063
+     - 1.737
+     - -3.05
+     - 3.65
    * - ss_hot
      - 5
-     - -0.30
-     - -0.98
-     - 2.79
-     - -3.10
-     - 3.70
+     - -0.25
+     - -0.970
+     - 2.711
+     - -3.05
+     - 3.55
    * - ss_cold
      - 5
-     - -0.10
-     - -0.86
-     - 2.20
-     - -2.90
-     - 2.70
+     - -0.15
+     - -0.890
+     - 2.242
+     - -2.95
+     - 2.75
    * - ff_cold
      - 5
-     - -0.30
-     - -0.90
-     - 2.51
-     - -2.90
-     - 3.30
+     - -0.15
+     - -0.930
+     - 2.459
+     - -2.95
+     - 3.15
 
-The sizing predicts 1.40 mV at tt_27 (``doc/sizing.md``). The next section compares it with 200 samples. The samples at the other corners are the first five draws of the tt samples, which happen to read wide (-3.1 mV to +3.7 mV at tt too), so their sigmas say little on their own. The -0.1 mV to -0.3 mV without mismatch is what is left of the routing offset described in ``doc/design_review.rst`` (S-2), within the 0.2 mV resolution of the fine ramp. The layout with the 4 µm equalizer, at commit 31f073d, gave a sigma of 1.66 mV at tt and +0.1 mV to +0.3 mV without mismatch. Widening the equalizer changed the order in which the kit draws each device's mismatch, so no sample can be compared one for one between the two runs.
+The sizing predicts 1.40 mV at tt_27 (``doc/sizing.md``). The next section compares it with 200 samples. The samples at the other corners are the first five draws of the tt samples, which happen to read wide (-3.05 mV to +3.65 mV at tt too), so their sigmas say little on their own. The -0.15 mV to -0.25 mV without mismatch is what is left of the routing offset described in ``doc/design_review.rst`` (S-2), within the 0.2 mV resolution of the fine ramp. The layout with the 4 µm equalizer, at commit 31f073d, gave a sigma of 1.66 mV at tt and +0.1 mV to +0.3 mV without mismatch. Widening the equalizer changed the order in which the kit draws each device's mismatch, so no sample can be compared one for one between the two runs.
 
 Offset sigma against the sizing
 --------------------------------

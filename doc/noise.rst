@@ -103,3 +103,54 @@ The fit is the maximum likelihood of a Gaussian CDF with a free centre and sigma
      - 0.96
 
 At the sizing's prediction of about 0.13 mV the standard error is about 0.03 mV, and a figure of 0.5 mV lies about 11 standard errors away, so the bench does not fail a comparator near its prediction. Over the same 200 simulated S-curves, a comparator at 0.35 mV read above 0.5 mV in 2 % of them, one at the 0.5 mV limit in 44 %, and one at 0.7 mV in 87 %.
+
+Results
+-------
+
+The locked corners on the extracted comparator, from ``signoff sim build/noise/cfg/quantizer.toml noise -j 2`` with ``build/noise/cfg/quantizer.toml`` a copy of ``signoff/quantizer.toml`` that adds the bench, on the working tree on top of commit 4ccf92f. The error is the fit's standard error.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - ``input_rms_mv``
+     - Error (mV)
+     - ``integration_ps``
+     - ``preamp_nv``
+     - ``latch_pa``
+     - CPU time
+   * - tt
+     - 0.1125
+     - 0.028
+     - 1997
+     - 15.66
+     - 1.85
+     - 241 s
+   * - ss_hot
+     - 0.1343
+     - 0.032
+     - 2044
+     - 18.43
+     - 1.90
+     - 238 s
+   * - ss_cold
+     - 0.1034
+     - 0.026
+     - 2386
+     - 12.56
+     - 1.04
+     - 304 s
+   * - ff_cold
+     - 0.1064
+     - 0.027
+     - 1962
+     - 12.48
+     - 1.77
+     - 228 s
+
+Every corner uses the same noise sequences, so the four figures are not independent samples of the fit's error.
+
+What the figure leaves out
+--------------------------
+
+The sources carry the white floors only, so flicker noise is not in the figure. From the ``.noise`` spectra at tt, the flicker between 0.5 MHz (the length of one S-curve) and 20 MHz amounts to about 0.03 mV at the input for the pre-amplifier, and to about 25 nA rms of latch current at the tied metastable point. A static current between ``lp`` and ``ln`` moves the trip point by 2.5 µV/nA at tt, so the latch's share would be about 0.06 mV. The latch's density also comes from its metastable point, not from the integration, where its devices carry other currents.

@@ -6,6 +6,47 @@ times below were measured on the comparator schematic (``build/netlist/comparato
 with one ngspice thread a run. Measure them again once the extracted netlist exists,
 because its parasitics slow every transient.
 
+CI budget
+---------
+
+The plan gives the benches about 150 CPU-minutes, so that CI ends within 60 minutes on 8 cores and within 90 on 2. A clean clone of commit 0f33eb4, run by ``.ci/run`` with CI=true and an empty HOME on two cores (``taskset -c 0,1``), took 2,593 s in all: 1,147 s for the tests and 1,386 s for ``make signoff``, whose spec check took 1,049 s. The same commit on six cores (``taskset -c 2-7``, run at the same time) took 1,766 s. The table gives each bench of that two-core sign-off against the plan's table. A run's time is the wall time from the write of its deck to the last write of its log (``sugtrim offset-summary``), which is at least its CPU time with one ngspice thread a run and no more runs than cores. A simulation job of another session shared the machine during the run.
+
+.. list-table:: Benches of the two-core sign-off of commit 0f33eb4, extracted comparator unless the row says otherwise
+   :header-rows: 1
+
+   * - Bench
+     - Runs
+     - Clock cycles a run (plan)
+     - Time a run
+     - All runs
+     - Budget in ``sugtrim/summary.py``
+   * - offset, bisection before trim
+     - 49
+     - 9 (at most 60 with calibration and the after-trim bisection)
+     - 6.6 s to 17.9 s
+     - 615 s
+     - 600 s
+   * - noise
+     - 4
+     - 97 (at most 100)
+     - 279 s to 368 s
+     - 1,234 s
+     - 1,200 s
+   * - kickback, quantizer schematic
+     - 4
+     - 16 (at most 16)
+     - 36 s to 43 s
+     - 157 s
+     - 300 s
+   * - carry, fft, linearity, ef_loop
+     - not built
+     - 60, 300 (plan)
+     -
+     -
+     -
+
+The three benches come to 2,006 s, about 33 CPU-minutes, with the offset and noise benches just over their budgets. The rest of the plan can be projected from the measured costs a clock cycle at a 200 ps maximum step: 1.2 s for the extracted trimmed comparator, and 2.3 s to 2.8 s for the quantizer schematic (kickback bench) or 5.0 s through d_cosim. The offset bench with the calibration and the after-trim bisection on the trimmed comparator, 49 runs of up to 60 cycles, would take about 3,500 s. The carry bench, 4 runs of 60 cycles, would take about 600 s on the schematic, and the 32-point FFT, 4 runs of 256 cycles, about 2,600 s on the schematic. With the noise and kickback benches the whole plan comes to about 8,100 s, or 135 CPU-minutes, on the schematic quantizer, inside the 150. Extraction multiplies the quantizer's cost (the comparator's factor is about 6 at 50 ps and 2 to 6 by the plan), and with a factor of 2 to 6 on the carry and FFT benches the projection becomes 190 to 400 CPU-minutes. The tests took 1,147 s of the two-core run, the largest single share, and the cost a clock cycle of the extracted quantizer stays the design figure that decides whether the plan fits.
+
 CPU time
 --------
 
