@@ -239,7 +239,7 @@ The plan's changes after the first landing were reviewed once before they were b
      - Transient noise puts a breakpoint at every noise step, so a fine step multiplies the cost of a cycle, and a 200 ps source under-reads the noise behind a 50 ps node.
      - CI over 60 minutes, noise under-read
      - The latch's noise source runs only in a window around each decision, with its step set from the latch's integration time (1.96 ns to 2.39 ns on the extracted comparator) and checked against half that step at tt. The noise sequences are written into the deck by the generator with a fixed seed, and their corners keep clear of the clock's.
-     - ``tests/test_noise.py`` (step against a quarter of the integration time, corner clearance, a model run). The latch integrates for 1.96 ns to 2.39 ns on the extracted comparator at the locked corners and 0.88 ns on the schematic at tt, measured by each run. At tt the bench with a 100 ps latch step read 0.161 ± 0.037 mV against 0.113 ± 0.028 mV at 200 ps, a difference within one combined standard error. A run costs 228 s to 304 s of CPU (``doc/timing.rst``).
+     - ``tests/test_noise.py`` (step against a quarter of the integration time, corner clearance, a model run). The latch integrates for 1.96 ns to 2.39 ns on the extracted comparator at the locked corners and 0.88 ns on the schematic at tt, measured by each run. At tt, with 320 decisions a run, the bench read 0.0796 ± 0.0110 mV with a 200 ps latch step and 0.0827 ± 0.0109 mV with 100 ps, 4 % apart with a combined standard error of 19 %. At a 10 ps maximum step the bench gave the same 80 decisions as at 200 ps. A run costs 228 s to 304 s of CPU (``doc/timing.rst``).
    * - CR-3
      - A terminating unit switched as one more group of the complementary decoder moves the residue by a whole LSB.
      - blocks reuse

@@ -104,6 +104,15 @@ The fit is the maximum likelihood of a Gaussian CDF with a free centre and sigma
 
 At the sizing's prediction of about 0.13 mV the standard error is about 0.03 mV, and a figure of 0.5 mV lies about 11 standard errors away, so the bench does not fail a comparator near its prediction. Over the same 200 simulated S-curves, a comparator at 0.35 mV read above 0.5 mV in 2 % of them, one at the 0.5 mV limit in 44 %, and one at 0.7 mV in 87 %.
 
+Step checks
+-----------
+
+The bench was checked at tt on the extracted comparator, on the working tree on top of commit 4ccf92f.
+
+The 200 ps maximum step was checked against 10 ps by running a copy of the tt run folder of the sign-off run again with every transient at 10 ps (``build/noise/check/tt_10p``, ``ngspice -b``, with the script ``build/noise/check/step10.sh``). Because the noise sequences are fixed, both runs see the same noise, and all 80 decisions came out the same, so the figure was the same, 0.1125 mV. The trip point was the same, the integration time 1996.5 ps against 1996.9 ps, and the static ratios 1.027 and 1.020 against 1.027 and 1.045. The 10 ps run took 2,282 s of CPU against 249 s.
+
+The latch's 200 ps noise step was checked against 100 ps with 320 decisions a run, 40 at each level, because the bench's 80 give the figure only to about a quarter (``signoff sim`` on copies of the configuration with decks written by ``noise.deck`` with ``repeats=40``, and for 100 ps a latch grid of 75 ps + 100 k ps). The 200 ps step read 0.0796 ± 0.0110 mV and the 100 ps step 0.0827 ± 0.0109 mV, 4 % apart, with a combined standard error of 19 %. The runs took 844 s and 1,147 s of CPU. A 100 ps grid cannot keep 50 ps from the clock's corners, so that deck was written with ``EDGE_CLEARANCE_PS`` lowered to 25 ps.
+
 Results
 -------
 

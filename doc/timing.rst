@@ -244,6 +244,8 @@ The noise bench runs 97 clock cycles at a 200 ps maximum step: 8 search runs of 
 
 A search run costs about 0.6 s a cycle, so the noise sequences make a cycle about three times dearer. ``signoff sim build/noise/cfg/quantizer.toml noise -j 2`` ran the four locked corners in 1,014 CPU-seconds, 228 s to 304 s a run (9 min 9 s of wall time on 2 cores). The static pre-amplifier case is 30 % of a run; it needs 2 µs because the pre-amplifier's 9 ns pole leaves about 110 independent samples in the window, which gives the rms to about 5 %.
 
+The 200 ps maximum step was checked against 10 ps at tt: a copy of the tt run folder of ``build/noise/runs/corners``, run again by ``ngspice -b`` with every transient at 10 ps (working tree on top of commit 4ccf92f), gave the same 80 decisions and the same 0.1125 mV, because the noise sequences are fixed. It took 2,282 s of CPU against 249 s at 200 ps. The latch's 200 ps noise step was checked against 100 ps at tt with 320 decisions a run: 0.0796 ± 0.0110 mV against 0.0827 ± 0.0109 mV, in 844 s and 1,147 s of CPU.
+
 Kickback bench
 --------------
 

@@ -55,7 +55,7 @@ COUNT_LINE = re.compile(r"^scurve_count\s+(\S+)\s*$")
 # A decision counts when outp and outn differ by more than this share of the supply
 DECIDED_SHARE = 0.5
 
-# Drop of the log-likelihood that bounds sigma at 95 % when the S-curve has no mixed level
+# Drop of the log-likelihood that bounds sigma at 95 % when at most one level of the S-curve is mixed
 BOUND_DROP = 1.92
 
 
