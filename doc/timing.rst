@@ -71,7 +71,7 @@ The offset bench runs 49 times in a sign-off: 30 samples at tt, 5 at each of ss_
 
 A clean clone of commit 31f073d, run by ``.ci/run`` with CI=true and an empty HOME on two cores (``taskset -c 0,1``), took 206 s for the tests and 1,531 s for the sign-off of both comparator cells, with 2,632 s of offset runs. The whole job stayed near half an hour, inside the CI hour. A clean clone of commit 862e655, run the same way, took 402 s for the tests and 1,190 s for the sign-off, 1,616 s in all. Its 49 offset runs took 2,078 s of wall time, the longest 68 s, and the spec check 1,063 s.
 
-The offset bench is over its budget by a factor of 4.4. The budget assumed 54 ms for a 25 ns cycle, and a cycle of the extracted comparator costs about 1.4 s. CI prints the offset bench's runs against this budget on each run (``sugtrim offset-summary``). signoff records no CPU time for a single run, so the summary gives each run's wall time, from the write of its deck to the last write of its log, and the wall time of the whole spec check from ``report.json``. With one ngspice thread a run and no more runs than cores, the wall time is at least the CPU time.
+At commit 8736ffb, with the ramp bench, the offset bench was over its budget by a factor of 4.4. The budget assumed 54 ms for a 25 ns cycle, and a cycle of the extracted comparator costs about 1.4 s. CI prints the offset bench's runs against this budget on each run (``sugtrim offset-summary``). signoff records no CPU time for a single run, so the summary gives each run's wall time, from the write of its deck to the last write of its log, and the wall time of the whole spec check from ``report.json``. With one ngspice thread a run and no more runs than cores, the wall time is at least the CPU time.
 
 The offset bench now finds the trip point by bisection in 9 clock cycles at a 200 ps maximum step, where the ramp took 39 cycles at 50 ps. On the extracted comparator at tt (working tree on top of commit 492c050, ``signoff sim signoff/quantizer.toml offset --corner tt --samples 5 -j 3``), a run took 10.1 s to 11.8 s of CPU, against 109.5 s to 123.2 s for the ramp deck of the same six runs on the same machine. The machine was shared (load average about 11), so repeated runs of the same deck differ by up to about 20 %. Because of its XSPICE flip-flops, the deck runs at the trtol of 1 that ngspice sets for a circuit with A devices. ``set xtrtol=7`` would keep the default of 7 and cut about 13 % of the Newton iterations (4,877 against 5,629 on tt sample 1, with the same figure), but the bench does not use it.
 
@@ -141,11 +141,9 @@ The schematic runs below came first, on the first version of the offset bench, w
      - 15 corners, one run at a time
      - 10.5 s
 
-An offset run costs about 0.23 s of CPU a 25 ns clock cycle, model loading included. The
-bench prints the number of cycles it simulated as ``offset.cycles``. The bench of today gives 39, or 17 when the coarse
-ramp finds no crossing. CI runs the offset bench 49 times, which comes to about 11
-CPU-minutes on the schematic. That is already above the 10 minutes that the budget gives the
-offset rows.
+An offset run of that first ramp bench cost about 0.23 s of CPU a 25 ns clock cycle on the schematic, model loading included. The
+bench prints the number of cycles it simulated as ``offset.cycles``. The ramp bench gave 39, or 17 when the coarse
+ramp found no crossing, and the bisection bench of today gives 9.
 
 You can repeat the measurements from the project root with these commands:
 
