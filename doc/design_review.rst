@@ -271,10 +271,10 @@ The offset, noise and kickback benches of issue 11 found the cases below. Each r
      - Fix
      - Covered by
    * - CB-1
-     - The comparator's valid is NOR(lp, ln). Near the trip point lp and ln rise together before regeneration parts them, so the NOR fires at a fixed time while outp comes later by τ ln(1/input). Through valid_delay, valid rises less than 0.25 ns after outp for inputs within 0.60 mV of the trip point at ff -40 °C (0.11 mV at tt 27 °C, 0.10 mV at ss -40 °C) on the schematic, and within 8.5 mV at ff -40 °C on the extracted comparator. A decision that changes the SR latch can then be captured as the previous one, for inputs up to 0.13 mV (schematic) or 0.42 mV (extracted, ff -40 °C), where the margin is below the flip-flop's 0.14 ns setup.
+     - The comparator's valid is NOR(lp, ln). Near the trip point lp and ln rise together before regeneration parts them, so the NOR fires at a fixed time while outp comes later by τ ln(1/input). Through valid_delay, valid rises less than 0.25 ns after outp for inputs within 0.60 mV of the trip point at ff -40 °C (0.11 mV at tt 27 °C, 0.10 mV at ss -40 °C) on the schematic, and within 8.5 mV at ff -40 °C on the extracted comparator. A decision that changes the SR latch can then be captured as the previous one, for inputs up to 0.13 mV on the schematic, where the margin is below the flip-flop's 0.14 ns setup.
      - low
-     - None built. A wrong decision moves a code transition by at most 0.013 LSB (0.42 mV at the comparator over 37.5 mV × 0.85), and the top plates still hold the true residue, which exceeds ±0.5 LSB times the attenuation by at most 0.42 mV. The fix, when wanted, is a valid that needs one latch output high and the other low (no delay at large inputs, and near the trip point the regeneration the decision needs anyway); a longer valid_delay only moves the failing input down, at about 0.5 ns more at ss -40 °C to reach 0.01 mV.
-     - ``tests/test_valid.py::test_valid_rises_after_a_decision_near_the_trip_point``, xfail (strict): 0.6 mV above the trip point at ff_m40 the margin is 0.224 ns. The 10 mV cases at every corner pass (least 0.310 ns at fs_m40).
+     - None built. A wrong decision moves a code transition, with no bound after extraction, and the top plates still hold the true residue. The fix, when wanted, is a valid that needs one latch output high and the other low (no delay at large inputs, and near the trip point the regeneration the decision needs anyway); a longer valid_delay only moves the failing input down, at about 0.5 ns more at ss -40 °C to reach 0.01 mV.
+     - ``tests/test_valid.py::test_valid_rises_after_a_decision_near_the_trip_point``, xfail (strict): 0.6 mV above the trip point at ff_m40 the margin is 0.224 ns. The 10 mV cases pass at every corner on the schematic (least 0.310 ns at fs_m40). After extraction, inside the quantizer, they fail at tt, ss -40 °C and fs -40 °C.
    * - CB-2
      - The kickback dummies over-compensate. As a dummy's shorted drain falls, its channel adds up to about 20 fF to its 5 fF of overlap, against 5 fF to 9 fF of gate-drain capacitance in the input device, so with the latch fired at 1 LSB the top-plate difference moves 0.06 to 0.08 LSB towards the threshold. The loop filter reads the residue in that latched state.
      - low

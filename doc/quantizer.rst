@@ -131,7 +131,7 @@ Rules that the parts keep
 -------------------------
 
 Calibration mode
-   While ``cal`` is high, the top-plate switches are closed, so both top plates sit at vcm, the input switches stay open whatever ``track`` does, and every bottom plate is at vcm. The comparator therefore sees its own offset only, even straight after a full-scale conversion (R2-1). At tt, with ``track`` high just after a full-scale sample, the top plates sit at 0.8994 V and differ by 12 µV (``tests/test_cells.py``).
+   While ``cal`` is high, the top-plate switches are closed, so both top plates sit at vcm, the input switches stay open whatever ``track`` does, and every bottom plate is at vcm. The comparator therefore sees its own offset only, even straight after a full-scale conversion (R2-1). At tt, with ``track`` high just after a full-scale sample, the top plates sit at 0.8994 V and differ by 12 µV (``tests/test_cells.py``). Drive ``start`` of ``rtl/trim_cal.v`` high for one clock cycle. The search starts again at every falling edge of ``clk`` at which ``start`` is high and ``cal`` is low, so a ``start`` held high keeps the quantizer in calibration mode.
 
 Rounding cell
    The trim cells are steered between the two pre-amplifier outputs, so one code step moves the current difference by two units. The calibration-only cell is one whole unit, switched on at one output while ``cal`` is high, which shifts the threshold by half a step. The sign-only search then leaves at most half the local step (DR-1, R2-2).
@@ -149,7 +149,7 @@ Residue
    After the sixth decision, ``term_p`` or ``term_n`` sends one side's terminating unit to vrefn, which moves the top-plate difference by half an LSB (R2-4, CR-3). The residue on ``topp`` and ``topn`` is the input less the code centre times the attenuation, within ±0.5 LSB times the attenuation, both while the comparator holds the sixth decision and after it has reset. The sizing counts 14 fF a side for the wiring to the ports, 150 µm of minimum-width met3 at the kit's 12.37 aF/µm² and 40.99 aF/µm, in the top-plate parasitic (``top_plate_wiring_ff``, 24 fF with the wiring to the comparator).
 
 Decision capture
-   The SAR logic captures ``outp`` on the rising edge of ``valid``. The comparator's own ``valid`` leads its outputs, so the quantizer delays it through the ``valid_delay`` cell, and ``valid`` must rise at least 0.25 ns after ``outp`` or ``outn`` crosses mid-supply at every corner (``tests/test_valid.py``, ``doc/comparator.rst``).
+   The SAR logic captures ``outp`` on the rising edge of ``valid``. The comparator's own ``valid`` leads its outputs, so the quantizer delays it through the ``valid_delay`` cell, and ``valid`` must rise at least 0.25 ns after ``outp`` or ``outn`` crosses mid-supply at every corner (``tests/test_valid.py``, ``doc/comparator.rst``). The schematic meets this for 10 mV decisions. The extracted comparator does not, because ``valid`` rises less than 0.25 ns after ``outp`` for 10 mV decisions at tt, ss -40 °C and fs -40 °C, so the SAR logic cannot count on this margin.
 
 Noise bench
    The transient S-curve of the noise bench carries noise sources for the latch's devices as well as the pre-amplifier's, each sized at its corner (R2-5).
@@ -158,6 +158,8 @@ Conversion with the SAR logic
 -----------------------------
 
 The SAR logic (``rtl/sar_logic.v``) steps through eight phases of one clock cycle each. ``track`` rises at the falling edge of ``clk`` in phase 7 and falls at the falling edge in phase 1, half a cycle before the first decision (the MSB) in phase 2. Decision k is captured at the rising edge of ``valid`` in phase k + 1, while the comparator's equalizer is on, and group 5 - k moves at once. When ``valid`` does not rise, the falling edge of ``clk`` captures the SR latch instead.
+
+The first conversion after power-up is wrong, because the bootstrap capacitors charge only while ``track`` is low, so discard it.
 
 When ``outp`` is high, group g of the positive side goes to vrefn (``dac_p`` low) and group g of the negative side to vrefp (``dac_n`` high), which lowers the top-plate difference by 2^g LSB.
 
