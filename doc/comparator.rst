@@ -56,7 +56,7 @@ The trimmed comparator (``comparator_trim``) adds five binary trim cells and a c
 Valid and the decision
 ----------------------
 
-``valid`` comes from a NOR of the latch outputs, which is a shorter path than the SR latch, so it rises before ``outp`` or ``outn`` has settled. With 10 mV decisions and 5 fF loads it leads them by 0.09 ns to 0.15 ns over the 15 corners. A circuit that captures the decision on ``valid`` must therefore delay it. The quantizer passes it through four long-channel inverters (cell ``valid_delay``), and the rule is that its ``valid`` rises at least 0.25 ns after ``outp`` or ``outn`` crosses mid-supply, above the 0.14 ns setup time of a sky130_fd_sc_hd__dfxtp_1 at tt. ``tests/test_valid.py`` checks the rule at every corner on the schematic. On the schematic, with the sizes of ``tests/cases/mismatch_fixture.json``, it found a least margin of 0.310 ns, at fs_m40 for a decision of ``outn`` (working tree on top of commit 6314eda). The extracted comparator fails the rule. Inside the quantizer, ``valid`` rises less than 0.25 ns after ``outp`` for 10 mV decisions at tt, ss -40 °C and fs -40 °C.
+``valid`` comes from a NOR of the latch outputs, which is a shorter path than the SR latch, so it rises before ``outp`` or ``outn`` has settled. With 10 mV decisions and 5 fF loads it leads them by 0.09 ns to 0.15 ns over the 15 corners. A circuit that captures the decision on ``valid`` must therefore delay it. The quantizer passes it through four long-channel inverters (cell ``valid_delay``), and the rule is that its ``valid`` rises at least 0.25 ns after ``outp`` or ``outn`` crosses mid-supply, above the 0.14 ns setup time of a sky130_fd_sc_hd__dfxtp_1 at tt. ``tests/test_valid.py`` checks the rule at every corner on the schematic. On the schematic, with the sizes of ``tests/cases/mismatch_fixture.json``, it found a least margin of 0.310 ns, at fs_m40 for a decision of ``outn`` (working tree on top of commit 6314eda). The extracted comparator fails the rule. Inside the quantizer, ``valid`` rises less than 0.25 ns after ``outp`` for 10 mV decisions at tt, ss -40 °C and fs -40 °C (quantizer runs with the extracted comparator_trim, described in the message of commit 6b041da).
 
 On the schematic the rule holds for 10 mV decisions only. Near the trip point lp and ln rise together before regeneration parts them, and the NOR switches on their common rise, so the comparator's ``valid`` rises at a fixed time (1.99 ns after the clock edge at tt on the schematic) while ``outp`` keeps moving later by τ ln(1/input), with τ of 0.12 ns to 0.21 ns on the schematic and 0.22 ns to 0.26 ns on the extracted comparator. Through ``valid_delay`` the margin falls below 0.25 ns for inputs within 0.11 mV of the trip point at tt, 0.10 mV at ss -40 °C and 0.60 mV at ff -40 °C on the schematic with the design's sizes, and within 1.2 mV at tt and 8.5 mV at ff -40 °C on the extracted comparator (outp decisions, working tree on top of commit 6314eda, 10 ps maximum step, inputs placed from a bisection of the trip point to 2 µV). Only a decision that changes the SR latch is exposed. It can then be captured as the previous one, which moves a code transition, while the residue on the top plates stays the true one. After extraction, 10 mV decisions already fall below the flip-flop's 0.14 ns setup, so this page gives no bound on how far a code transition moves. ``tests/test_valid.py`` keeps the case 0.6 mV from the trip point at ff_m40 as an expected failure.
 
